@@ -1,0 +1,136 @@
+# ---------------------------------------------------------------------------
+# sicora/spice.py   ngspice runs for the command benches
+# ---------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+# corners for runs outside signoff (the README's conversion)
+CORNERS = {
+    "tt":   {"process": "tt", "vdd": 1.2,  "temp": 27,  "res": "typ", "cap": "typ"},
+    "slow": {"process": "ss", "vdd": 1.0,  "temp": -20, "res": "wcs", "cap": "wcs"},
+    "fast": {"process": "ff", "vdd": 1.32, "temp": 85,  "res": "bcs", "cap": "bcs"},
+}
+
+SPICEINIT = """\
+set ngbehavior=hsa
+set num_threads=1
+osdi '{osdi}/psp103.osdi'
+osdi '{osdi}/psp103_nqs.osdi'
+osdi '{osdi}/r3_cmc.osdi'
+osdi '{osdi}/mosvar.osdi'
+"""
+
+FATAL = re.compile(r"(?i)(^error|\berror\b:|timestep too small|singular matrix|"
+                   r"could not find a valid modelname|unknown subckt|fatal|aborted)")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\b")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Setup:
+    """Models and cells for one run: from signoff's files, or built here for a named corner."""
+
+    def __init__(self, header: str, netlist: str, corner: dict):
+        self.header = header
+        self.netlist = netlist
+        self.corner = corner
+
+    @classmethod
+    def from_environment(cls, default_corner="tt", cells=()):
+        if "SIGNOFF_HEADER" in os.environ:
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            corner = {
+                "process": os.environ["SIGNOFF_PROCESS"],
+                "vdd": float(os.environ["SIGNOFF_VDD"]),
+                "temp": float(os.environ["SIGNOFF_TEMP"]),
+                "name": os.environ.get("SIGNOFF_CORNER", "?"),
+            }
+            return cls(header, netlist, corner)
+        return cls.standalone(default_corner, cells)
+
+    @classmethod
+    def standalone(cls, name, cells=(), temp=None, vdd=None):
+        corner = dict(CORNERS[name])
+        corner["name"] = name
+        if temp is not None:
+            corner["temp"] = temp
+        if vdd is not None:
+            corner["vdd"] = vdd
+        header = "\n".join([
+            f"* {name} standalone",
+            f".lib {MODELS}/cornerMOSlv.lib mos_{corner['process']}",
+            f".lib {MODELS}/cornerMOShv.lib mos_{corner['process']}",
+            f".lib {MODELS}/cornerRES.lib res_{corner['res']}",
+            f".lib {MODELS}/cornerCAP.lib cap_{corner['cap']}",
+            f".lib {MODELS}/cornerDIO.lib dio_tt",
+            f".temp {corner['temp']}",
+            f".param vdd={corner['vdd']}",
+            ".param vref=0.9",
+            ".param vcm=0.45",
+        ]) + "\n"
+        netlist = "\n".join(Path(ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
+                            for cell in cells)
+        return cls(header, netlist, corner)
+
+
+def workdir() -> Path:
+    path = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs")
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def run(deck: str, name: str, directory: Path | None = None) -> dict:
+    """Run one deck in batch mode; return every 'name = value' line it printed."""
+    directory = Path(directory or workdir())
+    directory.mkdir(parents=True, exist_ok=True)
+    (directory / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT / "libs.tech" / "ngspice" / "osdi"))
+    deck_path = directory / f"{name}.sp"
+    log_path = directory / f"{name}.log"
+    deck_path.write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, env=env,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+    for line in log.splitlines():
+        if FATAL.search(line) and "warning" not in line.lower():
+            raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
+    return parse_figures(log)
+
+
+def parse_figures(log: str) -> dict:
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def read_wrdata(path: Path):
+    """Columns of an ngspice wrdata file as a list of float lists (x, y pairs kept as written)."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(f) for f in fields])
+        except ValueError as exc:
+            raise SimulationError(f"{path}: unparsed line {line!r}") from exc
+    if not rows:
+        raise SimulationError(f"{path}: no data")
+    return rows
