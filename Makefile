@@ -10,9 +10,13 @@ export PYTHONPATH := $(CURDIR)
 CELLS      := boost_pump bootstrap_switch dac_driver level_detector
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim synth convert test clean
+.PHONY: all setup netlists cosim synth convert test clean
 
 all: netlists spice/cdac.spice cosim synth
+
+# ------------------------------------------------------------ packages
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # ------------------------------------------------------------ leaf cells
 netlists: $(NETLISTS)
@@ -43,10 +47,10 @@ build/synth/sar_control.v: rtl/sar_control.sv scripts/synth.ys
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log scripts/synth.ys
 
 # ------------------------------------------------------------ jobs
-convert: all
+convert: setup all
 	$(PYTHON) benches/convert.py --corner tt --inputs tests/cases/demo_inputs.csv
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 clean:

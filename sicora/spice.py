@@ -55,6 +55,8 @@ class Setup:
                 "vdd": float(os.environ["SIGNOFF_VDD"]),
                 "temp": float(os.environ["SIGNOFF_TEMP"]),
                 "name": os.environ.get("SIGNOFF_CORNER", "?"),
+                "vref": float(os.environ.get("SIGNOFF_VREF", 0.9)),
+                "vcm": float(os.environ.get("SIGNOFF_VCM", 0.45)),
             }
             return cls(header, netlist, corner)
         return cls.standalone(default_corner, cells)
@@ -63,6 +65,7 @@ class Setup:
     def standalone(cls, name, cells=(), temp=None, vdd=None):
         corner = dict(CORNERS[name])
         corner["name"] = name
+        corner["vref"], corner["vcm"] = 0.9, 0.45
         if temp is not None:
             corner["temp"] = temp
         if vdd is not None:
@@ -76,8 +79,8 @@ class Setup:
             f".lib {MODELS}/cornerDIO.lib dio_tt",
             f".temp {corner['temp']}",
             f".param vdd={corner['vdd']}",
-            ".param vref=0.9",
-            ".param vcm=0.45",
+            f".param vref={corner['vref']}",
+            f".param vcm={corner['vcm']}",
         ]) + "\n"
         netlist = "\n".join(Path(ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
                             for cell in cells)

@@ -1,0 +1,142 @@
+# ---------------------------------------------------------------------------
+# sicora/dac.py   DAC settling, switch timing and power measurements
+# ---------------------------------------------------------------------------
+import math
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _check(time, values):
+    if len(time) < 2 or len(time) != len(values):
+        raise MeasurementError("waveform missing or of unequal length")
+    for value in values:
+        if not math.isfinite(value):
+            raise MeasurementError("waveform holds a non-finite value")
+    for earlier, later in zip(time, time[1:]):
+        if later < earlier:
+            raise MeasurementError("time does not increase")
+
+
+def _value_at(time, values, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise MeasurementError(f"instant {instant:g} outside the waveform")
+    for index in range(1, len(time)):
+        if time[index] >= instant:
+            span = time[index] - time[index - 1]
+            if span == 0:
+                return values[index]
+            share = (instant - time[index - 1]) / span
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+# ---------------------------------------------------------------- edges
+def crossings(time, values, level, rising=True, start=None, stop=None):
+    """Interpolated times where values cross level in one direction."""
+    _check(time, values)
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if rising and not (before < 0 <= after):
+            continue
+        if not rising and not (before > 0 >= after):
+            continue
+        instant = time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
+        if (start is None or instant >= start) and (stop is None or instant <= stop):
+            found.append(instant)
+    return found
+
+
+def average(time, values, start, stop):
+    """Time average over [start, stop] by the trapezoid rule."""
+    _check(time, values)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} outside the waveform")
+    points = [(start, _value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, _value_at(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+# ---------------------------------------------------------------- settling
+def settle_time(time, values, start, deadline, final_window, tolerance):
+    """Time after start when values last leave final +- tolerance before deadline.
+
+    The final value is the average over final_window, a quiet stretch after the step.
+    Returns (settle time after start, error at the deadline).
+    """
+    final = average(time, values, *final_window)
+    last_out = start
+    for t, v in zip(time, values):
+        if start <= t <= deadline and abs(v - final) > tolerance:
+            last_out = t
+    if last_out == start and abs(_value_at(time, values, start) - final) <= tolerance:
+        raise MeasurementError("no step after start: the waveform is already settled")
+    error = _value_at(time, values, deadline) - final
+    if abs(error) > tolerance:
+        return math.inf, error
+    return last_out - start, error
+
+
+# ---------------------------------------------------------------- switch timing
+def on_intervals(time, overdrive, threshold):
+    """Intervals (start, stop) where a switch's gate overdrive exceeds threshold."""
+    _check(time, overdrive)
+    intervals = []
+    start = time[0] if overdrive[0] > threshold else None
+    for instant in sorted(crossings(time, overdrive, threshold, True) +
+                          crossings(time, overdrive, threshold, False)):
+        if start is None:
+            start = instant
+        else:
+            intervals.append((start, instant))
+            start = None
+    if start is not None:
+        intervals.append((start, math.inf))
+    return intervals
+
+
+def break_before_make(switches):
+    """Shortest gap between one switch turning off and another turning on.
+
+    switches maps a name to its on intervals. A negative gap is an overlap.
+    Returns (gap, name turning on, time) or None when no switch hands over.
+    """
+    worst = None
+    for name, intervals in switches.items():
+        for on_start, _ in intervals:
+            latest_off = None
+            for other, other_intervals in switches.items():
+                if other == name:
+                    continue
+                for other_start, other_stop in other_intervals:
+                    if other_start < on_start and (latest_off is None or other_stop > latest_off):
+                        latest_off = other_stop
+            if latest_off is None:
+                continue
+            gap = on_start - latest_off
+            if worst is None or gap < worst[0]:
+                worst = (gap, name, on_start)
+    return worst
+
+
+def move_delay(time, decision, bottom, level, start, stop, departure):
+    """Delay from the decision's rising crossing of level to the bottom plate moving.
+
+    The plate has moved once it has gone departure (signed, negative for a fall) from
+    its value at the decision, so a gate kick against the move is not taken for it.
+    Returns None when the decision does not rise inside [start, stop].
+    """
+    _check(time, bottom)
+    edges = crossings(time, decision, level, True, start, stop)
+    if not edges:
+        return None
+    edge = edges[0]
+    before = _value_at(time, bottom, edge)
+    for t, v in zip(time, bottom):
+        if edge <= t <= stop and (v - before) * math.copysign(1, departure) >= abs(departure):
+            return t - edge
+    raise MeasurementError(f"bottom plate does not move after the decision at {edge:g}")

@@ -1,0 +1,324 @@
+# ---------------------------------------------------------------------------
+# sicora/sampling.py   Sampling benches: frame timing and measurements
+# ---------------------------------------------------------------------------
+import cmath
+import math
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CDAC_SPICE = ROOT / "spice" / "cdac.spice"
+
+# ------------------------------------------------------------ frame timing
+BIT_PERIOD = 1 / 120e6
+FRAME      = 12 * BIT_PERIOD
+EDGE       = 100e-12
+ENABLE_LAG = 0.3e-9          # the delay cell adds about 0.1 ns more
+
+LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def pwl(points):
+    """PWL text from (time, level) pairs, with EDGE-long ramps at every change."""
+    parts = []
+    level = None
+    for time, value in points:
+        if level is None:
+            parts.append(f"0 {value:.6g}")
+        elif value != level:
+            parts.append(f"{time:.6e} {level:.6g} {time + EDGE:.6e} {value:.6g}")
+        level = value
+    return "pwl(" + " ".join(parts) + ")"
+
+
+def track_points(start, frames, vdd):
+    """Track from the rising edge of cycle 9 to the falling edge of cycle 0."""
+    points = [(0.0, vdd)]
+    for frame in range(frames):
+        base = start + frame * FRAME
+        points += [(base + BIT_PERIOD / 2, 0.0), (base + 9 * BIT_PERIOD, vdd)]
+    return points
+
+
+def enable_points(start, frames, step, vdd):
+    """Step enable k: high while clk is high in cycle k, plus the delay cell."""
+    points = [(0.0, 0.0)]
+    for frame in range(frames):
+        rise = start + frame * FRAME + step * BIT_PERIOD + ENABLE_LAG
+        points += [(rise, vdd), (rise + BIT_PERIOD / 2, 0.0)]
+    return points
+
+
+def sampling_instants(start, frames):
+    return [start + frame * FRAME + BIT_PERIOD / 2 for frame in range(frames)]
+
+
+# ------------------------------------------------------------ array
+def array_spice():
+    """The DAC array: spice/cdac.spice where it exists, else a stand-in of the same ports."""
+    if CDAC_SPICE.exists():
+        return f".include {CDAC_SPICE}\n"
+    lines = ["* stand-in array: one cap_cmim and one dac_driver a group and side",
+             ".subckt cdac topp topn en1 en2 en3 en4 en5 en6 en7 up dn trk vref vcm vboost vdd vss"]
+    for step in range(1, 8):
+        units = 2 ** (7 - step)
+        side = math.sqrt(units * 20e-15 / 1.5e-3)
+        shift = "trk" if step == 2 else "vss"
+        for top, bot, high, low in (("topp", f"bp{step}", "dn", "up"), ("topn", f"bn{step}", "up", "dn")):
+            lines.append(f"xc{bot} {top} {bot} cap_cmim w={side:.4e} l={side:.4e}")
+            lines.append(f"xd{bot} {bot} {high} {low} en{step} trk {shift} vref vcm vboost vdd vss dac_driver")
+    side = math.sqrt(20e-15 / 1.5e-3)
+    lines += [f"xclp topp vcm cap_cmim w={side:.4e} l={side:.4e}",
+              f"xcln topn vcm cap_cmim w={side:.4e} l={side:.4e}",
+              "xwp topp vss cparasitic c=30f",
+              "xwn topn vss cparasitic c=30f",
+              ".ends cdac"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------ waveforms
+def columns(rows, count):
+    """Split wrdata rows (x1 y1 x2 y2 ...) into one time axis and count traces."""
+    if not rows or any(len(row) != 2 * count for row in rows):
+        raise MeasurementError(f"expected {2 * count} columns in every row")
+    times = [row[0] for row in rows]
+    return times, [[row[2 * k + 1] for row in rows] for k in range(count)]
+
+
+def value_at(times, values, instant):
+    if len(times) < 2 or not times[0] <= instant <= times[-1]:
+        raise MeasurementError(f"no waveform at {instant:.4e} s")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span <= 0:
+        return values[low]
+    return values[low] + (values[high] - values[low]) * (instant - times[low]) / span
+
+
+def settle_time(times, values, threshold, start):
+    """Time after start from which values stay above threshold to the end."""
+    if len(times) < 2 or times[-1] <= start:
+        raise MeasurementError("waveform ends before the start instant")
+    if any(math.isnan(v) for v in values):
+        raise MeasurementError("waveform holds NaN")
+    if values[-1] <= threshold:
+        raise MeasurementError(f"still at {values[-1]:.4f} V at the end, below {threshold:.4f} V")
+    last = None
+    for index in range(len(times) - 1, -1, -1):
+        if values[index] <= threshold:
+            last = index
+            break
+    if last is None or times[last] < start:
+        return 0.0
+    fraction = (threshold - values[last]) / (values[last + 1] - values[last])
+    return times[last] + fraction * (times[last + 1] - times[last]) - start
+
+
+def ripple(times, values, start, stop):
+    window = [v for t, v in zip(times, values) if start <= t <= stop]
+    if len(window) < 2:
+        raise MeasurementError("too few points in the ripple window")
+    return max(window) - min(window)
+
+
+def mean(times, values, start, stop):
+    """Time average by the trapezoid rule."""
+    if stop <= start or times[0] > start or times[-1] < stop:
+        raise MeasurementError("averaging window outside the waveform")
+    area = 0.0
+    for index in range(len(times) - 1):
+        left, right = max(times[index], start), min(times[index + 1], stop)
+        if right > left:
+            area += (right - left) * (value_at(times, values, left) + value_at(times, values, right)) / 2
+    return area / (stop - start)
+
+
+# ------------------------------------------------------------ spectrum
+def sfdr_db(samples, cycles):
+    """Spurious-free range of a coherent record: tone bin against the largest other bin."""
+    count = len(samples)
+    if count < 16 or not 0 < cycles < count // 2:
+        raise MeasurementError(f"{count} samples cannot hold {cycles} cycles")
+    if math.gcd(count, cycles) != 1:
+        raise MeasurementError("tone cycles and record length share a factor")
+    if any(math.isnan(s) or math.isinf(s) for s in samples):
+        raise MeasurementError("samples hold NaN")
+    average = sum(samples) / count
+    power = []
+    for k in range(1, count // 2 + 1):
+        bin_sum = sum((s - average) * cmath.exp(-2j * math.pi * k * n / count)
+                      for n, s in enumerate(samples))
+        power.append(abs(bin_sum) ** 2)
+    tone = power[cycles - 1]
+    spur = max(p for k, p in enumerate(power, start=1) if k != cycles)
+    if tone <= 0:
+        raise MeasurementError("no tone in the record")
+    if spur <= 0:
+        return math.inf
+    return 10 * math.log10(tone / spur)
+
+
+# ------------------------------------------------------------ device stress
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Ports and body lines of every .subckt in a netlist."""
+    cells, current = {}, None
+    for line in _logical_lines(text.lower()):
+        words = line.split()
+        if words[0] == ".subckt":
+            ports = [w for w in words[2:] if "=" not in w]
+            current = cells[words[1]] = {"ports": ports, "body": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current["body"].append(words)
+    return cells
+
+
+def lv_devices(netlist, instances):
+    """Every LV MOSFET under the given top-level X lines, as (path, model, drain, gate, source)."""
+    cells = subcircuits(netlist)
+    found = []
+
+    def walk(path, words, nets):
+        name = words[0]
+        positional = [w for w in words[1:] if "=" not in w]
+        cell = positional[-1]
+        pins = [nets.get(p, p) for p in positional[:-1]]
+        full = f"{path}.{name}" if path else name
+        if cell in LV_MODELS:
+            if len(pins) != 4:
+                raise MeasurementError(f"{full}: {len(pins)} terminals on {cell}")
+            found.append((full, cell, pins[0], pins[1], pins[2]))
+            return
+        if cell not in cells:
+            return
+        ports = cells[cell]["ports"]
+        if len(ports) != len(pins):
+            raise MeasurementError(f"{full}: {len(pins)} nets on {cell} of {len(ports)} ports")
+        inner = dict(zip(ports, pins))
+        for line in cells[cell]["body"]:
+            if not line[0].startswith("x"):
+                continue
+            local = {}
+            for word in line[1:]:
+                if "=" in word:
+                    continue
+                local[word] = inner.get(word, word if word == "0" else f"{full}.{word}")
+            walk(full, line, local)
+
+    for line in _logical_lines(instances.lower()):
+        words = line.split()
+        if words[0].startswith("x"):
+            walk("", words, {})
+    if not found:
+        raise MeasurementError("no LV device under the given instances")
+    return found
+
+
+def stress_pairs(devices):
+    """Distinct node pairs (gate-source, gate-drain, drain-source) to be measured."""
+    pairs = []
+    for _, _, drain, gate, source in devices:
+        for pair in ((gate, source), (gate, drain), (drain, source)):
+            key = tuple(sorted(pair))
+            if key[0] != key[1] and key not in pairs:
+                pairs.append(key)
+    return pairs
+
+
+def worst_stress(devices, pair_values):
+    """Largest terminal voltage over the devices: (volts, device path, terminal pair)."""
+    worst = None
+    labels = ("gs", "gd", "ds")
+    for path, _, drain, gate, source in devices:
+        for label, pair in zip(labels, ((gate, source), (gate, drain), (drain, source))):
+            key = tuple(sorted(pair))
+            if key[0] == key[1]:
+                continue
+            if key not in pair_values:
+                raise MeasurementError(f"{path}: no value for {key[0]} to {key[1]}")
+            value = pair_values[key]
+            if math.isnan(value):
+                raise MeasurementError(f"{path}: NaN for {key[0]} to {key[1]}")
+            if worst is None or value > worst[0]:
+                worst = (value, path, label)
+    if worst is None:
+        raise MeasurementError("no device to judge")
+    return worst
+
+
+# ------------------------------------------------------------ deck pieces
+def supplies(vdd, ramp=None):
+    """Core rail, and vref and vcm through 2 ohm; ramp=t brings all up from 0 in t."""
+    if ramp is None:
+        levels = {"vdd": f"{vdd}", "vref_src": "{vref}", "vcm_src": "{vcm}"}
+    else:
+        levels = {"vdd": f"pwl(0 0 {ramp:.3e} {vdd})",
+                  "vref_src": f"pwl(0 0 {ramp:.3e} 0.9)",
+                  "vcm_src": f"pwl(0 0 {ramp:.3e} 0.45)"}
+    return "\n".join([
+        f"vsupply vdd 0 {levels['vdd']}",
+        f"vref_src vref_src 0 {levels['vref_src']}",
+        "rref vref_src vref 2",
+        f"vcm_src vcm_src 0 {levels['vcm_src']}",
+        "rcm vcm_src vcm 2",
+    ]) + "\n"
+
+
+def controls(start, frames, vdd, decide=True, up=True):
+    """Control-logic outputs through kit cells: trk, the seven step enables, up and dn."""
+    lines = [f"vtrk trk_src 0 {pwl(track_points(start, frames, vdd))}",
+             "xtrkbuf trk trk_src vdd 0 sg13g2_buf_8"]
+    for step in range(1, 8):
+        points = enable_points(start, frames, step, vdd) if decide else [(0.0, 0.0)]
+        lines += [f"ven{step} en{step}_src 0 {pwl(points)}",
+                  f"xen{step} en{step} en{step}_src vdd 0 sg13g2_dlygate4sd3_1"]
+    lines += [f"vup up_src 0 {vdd if up else 0}",
+              f"vdn dn_src 0 {0 if up else vdd}",
+              "xupbuf up up_src vdd 0 sg13g2_buf_1",
+              "xdnbuf dn dn_src vdd 0 sg13g2_buf_1"]
+    return "\n".join(lines) + "\n"
+
+
+def sampler(pump=True):
+    """Pump, the two switches and the array, wired as in the top level."""
+    lines = []
+    if pump:
+        lines.append("xpump clk_core vboost vdd 0 boost_pump")
+    lines += ["xswitchp vinp topp trk vboost vdd 0 bootstrap_switch",
+              "xswitchn vinn topn trk vboost vdd 0 bootstrap_switch",
+              "xdac topp topn en1 en2 en3 en4 en5 en6 en7 up dn trk vref vcm vboost vdd 0 cdac"]
+    return "\n".join(lines) + "\n"
+
+
+def clock(start, vdd):
+    """120 MHz bit clock through 50 ohm into the kit clock buffer; first rising edge at start."""
+    high = BIT_PERIOD / 2 - EDGE
+    return "\n".join([
+        f"vclk clk_src 0 pulse(0 {vdd} {start - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} {high:.5e} {BIT_PERIOD:.5e})",
+        "rclk clk_src clk 50",
+        "xclkbuf clk_core clk vdd 0 sg13g2_buf_4",
+    ]) + "\n"
