@@ -48,7 +48,7 @@ build/synth/sar_control.v: rtl/sar_control.sv scripts/synth.ys
 
 # ------------------------------------------------------------ jobs
 convert: setup all
-	$(PYTHON) benches/convert.py --corner tt --inputs tests/cases/demo_inputs.csv
+	$(PYTHON) benches/convert.py --corner tt --inputs tests/cases/demo_inputs.csv --fit ""
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -90,9 +90,10 @@ def main():
         codes.append(code)
         shown = "-" if code is None else f"{code:5d} {steps:5d}"
         print(f"* {name:<12} {vin:10.5f} {shown}")
-    early = sorted(frame for frame in by_frame if frame < frames.STARTUP_FRAMES)
+    early = sorted(frame for frame in by_frame if 0 <= frame < frames.STARTUP_FRAMES)
     if early:
         print(f"* valid strobed in start-up frames {early}")
+    print(f"startup_strobes = {len(early)}")
 
     test_inputs = [vin for _, vin in test_rows]
     test_codes = codes[len(fit_rows):]

@@ -14,14 +14,15 @@ from sicora.spice import ROOT, STDCELL_SPICE, Setup, SimulationError, read_wrdat
 # ---------------------------------------------------------------- timing (ns)
 T = 1000 / 120
 EDGE = 0.1
-LEAD = 25.0
+LEAD = 300.0
+RAMP = 5
 FRAME = 12 * T
-FRAMES = 3
-STOP = LEAD + FRAMES * FRAME
-EN_DELAY = 0.4
+FRAMES = 2
+STOP = LEAD + FRAMES * FRAME + 1.0
+FLOP_DELAY = 0.35
 CLEAR_DELAY = 0.15
 LATE_DECISION = 3.9
-TYPICAL_DECISION = 1.0
+ENABLED_DECISION = 2.5
 
 # ---------------------------------------------------------------- limits and levels
 LSB = 1.8 / 512
@@ -30,13 +31,14 @@ ON_LV = 0.25
 ON_HV = 0.4
 DEPARTURE = 0.01
 
-# frame 0 no decision, frame 1 the MSB alone decided late, frame 2 eight decisions
+# frame 0 the MSB alone decided late, frame 1 eight decisions taken after the enable
+# has risen, so the move delay counts from the decision alone
 PATTERNS = [
-    [],
     ["up"],
     ["up", "dn", "up", "up", "dn", "dn", "up", "dn"],
 ]
 
+CELLS = ["dac_driver", "boost_pump"]
 SIDES = ("p", "n")
 GROUPS = range(1, 8)
 
@@ -49,42 +51,29 @@ def falling(frame, cycle):
     return rising(frame, cycle) + T / 2
 
 
-def pwl(events, vdd):
-    """PWL text from (time ns, level 0/1) changes, starting low."""
-    points = ["0 0"]
-    level = 0
-    for instant, new in sorted(events):
-        if new == level:
-            continue
-        points.append(f"{instant:.4f}n {level * vdd:g}")
-        points.append(f"{instant + EDGE:.4f}n {new * vdd:g}")
-        level = new
-    return " ".join(points)
-
-
 def control_events():
-    trk = [(0.0, 1)]
-    enables = {k: [] for k in GROUPS}
+    trk = []
+    selects = {k: [] for k in GROUPS}
     decisions = {"up": [], "dn": []}
     for frame, pattern in enumerate(PATTERNS):
-        trk.append((falling(frame, 0), 0))
-        trk.append((rising(frame, 9), 1))
-        delay = LATE_DECISION if frame == 1 else TYPICAL_DECISION
+        trk.append((falling(frame, 0) + FLOP_DELAY, 0))
+        trk.append((rising(frame, 9) + FLOP_DELAY, 1))
+        delay = LATE_DECISION if frame == 0 else ENABLED_DECISION
         for k in range(1, min(len(pattern) + 1, 7) + 1):
-            enables[k].append((rising(frame, k) + EN_DELAY, 1))
-            enables[k].append((falling(frame, k) + EN_DELAY, 0))
+            selects[k].append((falling(frame, k - 1) + FLOP_DELAY, 1))
+            selects[k].append((falling(frame, k) + FLOP_DELAY, 0))
         for k, name in enumerate(pattern, start=1):
             decisions[name].append((rising(frame, k) + delay, 1))
             decisions[name].append((rising(frame, k + 1) + CLEAR_DELAY, 0))
-    return trk, enables, decisions
+    return trk, selects, decisions
 
 
 def build_deck(setup):
     vdd = setup.corner["vdd"]
-    trk, enables, decisions = control_events()
+    trk, selects, decisions = control_events()
     bottoms = [f"x1.bot{s}{k}" for s in SIDES for k in GROUPS]
     gates = [f"x1.xd{s}{k}.{g}" for s in SIDES for k in GROUPS for g in ("gp", "gn", "gm")]
-    saved = ["topp", "topn", "up", "dn", "vref", "vcm", "i(vdd)", "i(vref)", "i(vcm)", "i(vboost)",
+    saved = ["topp", "topn", "up", "dn", "vref", "vcm", "i(vdd)", "i(vref)", "i(vcm)",
              "vboost"] + bottoms + gates
 
     lines = [
@@ -95,33 +84,41 @@ def build_deck(setup):
         f".include {ROOT / 'spice' / 'cdac.spice'}",
         "",
         "* supplies and bench levels",
-        f"vdd vdd 0 {vdd}",
-        f"vlogic vddl 0 {vdd}",
+        "* Supplies ramp from zero and the pump starts by itself: a preset rail leaves",
+        "* the pump with no operating point at slow.",
+        f"vdd vdd 0 pwl(0 0 {RAMP}n {vdd})",
+        f"vlogic vddl 0 pwl(0 0 {RAMP}n {vdd})",
         "vref vref_src 0 0.9",
         "rref vref_src vref 2",
         "vcm vcm_src 0 0.45",
         "rcm vcm_src vcm 2",
         "",
-        "* stands in for the boost pump: 2 vdd through 1 kohm onto a reservoir like the pump's",
-        f"vboost vboost_src 0 {2 * vdd}",
-        "rboost vboost_src vboost 1k",
-        "xcboost vboost 0 cap_cmim w=36e-6 l=36e-6 m=1",
-        f".ic v(vboost)={2 * vdd}",
+        "* clock and pump",
+        f"vclk clk_src 0 pulse(0 {vdd} {LEAD % T:.4f}n {EDGE}n {EDGE}n {T / 2 - EDGE:.4f}n {T:.4f}n)",
+        "rclk clk_src clk 50",
+        "xclkbuf clk_core clk vddl 0 sg13g2_buf_4",
+        "xclklog clk_logic clk_core vddl 0 sg13g2_buf_1",
+        "xpump clk_core vboost vdd 0 boost_pump",
         "",
-        "* controls from PWL through 50 ohm and kit cells",
-        f"vtrk trk_src 0 pwl({pwl(trk, vdd)})",
-        "rtrk trk_src trk_in 50",
-        "xbtrk trk trk_in vddl 0 sg13g2_buf_4",
+        "* track and step selects stand in for the logic's flops; enables as in the top level",
+        f"vtrk trk_src 0 pwl({dac.pwl(trk, vdd, EDGE, start=1)})",
+        "rtrk trk_src trk_l 50",
+        "xbtrk trk trk_l vddl 0 sg13g2_buf_8",
         "xitrk trkb trk vddl 0 sg13g2_inv_4",
     ]
     for k in GROUPS:
-        lines += [f"ven{k} en{k}_src 0 pwl({pwl(enables[k], vdd)})",
-                  f"ren{k} en{k}_src en{k}_in 50",
-                  f"xben{k} en{k} en{k}_in vddl 0 sg13g2_buf_1"]
+        lines += [f"vsel{k} sel{k}_src 0 pwl({dac.pwl(selects[k], vdd, EDGE)})",
+                  f"rsel{k} sel{k}_src sel{k}_in 50",
+                  f"xbsel{k} sel{k} sel{k}_in vddl 0 sg13g2_buf_1",
+                  f"xgate{k} en{k}_l sel{k} clk_logic vddl 0 sg13g2_and2_1",
+                  f"xdly{k} en{k} en{k}_l vddl 0 sg13g2_dlygate4sd3_1"]
+    lines.append("* detector output stages (inverter 2u/4u) and the logic's input buffers")
     for name in ("up", "dn"):
-        lines += [f"v{name} {name}_src 0 pwl({pwl(decisions[name], vdd)})",
+        lines += [f"v{name} {name}_src 0 pwl({dac.pwl(decisions[name], vdd, EDGE)})",
                   f"r{name} {name}_src {name}_in 50",
-                  f"xb{name} {name} {name}_in vddl 0 sg13g2_buf_1",
+                  f"xi{name} {name}_n {name}_in vddl 0 sg13g2_inv_1",
+                  f"xp{name} {name} {name}_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1",
+                  f"xn{name} {name} {name}_n 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1",
                   f"xl{name} {name}_logic {name} vddl 0 sg13g2_buf_1"]
     lines += [
         "",
@@ -138,10 +135,10 @@ def build_deck(setup):
         "xspn inn trkb topn vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1",
         "",
         "* stands in for the two latch input devices on each top plate",
-        "xlap vdd topp vdd vdd sg13_lv_pmos w=4.3u l=1u ng=1 m=1",
-        "xlbp vdd topp vdd vdd sg13_lv_pmos w=4.3u l=1u ng=1 m=1",
-        "xlan vdd topn vdd vdd sg13_lv_pmos w=4.3u l=1u ng=1 m=1",
-        "xlbn vdd topn vdd vdd sg13_lv_pmos w=4.3u l=1u ng=1 m=1",
+        "xlap vdd topp vdd vdd sg13_lv_pmos w=8u l=0.54u ng=4 m=1",
+        "xlbp vdd topp vdd vdd sg13_lv_pmos w=8u l=0.54u ng=4 m=1",
+        "xlan vdd topn vdd vdd sg13_lv_pmos w=8u l=0.54u ng=4 m=1",
+        "xlbn vdd topn vdd vdd sg13_lv_pmos w=8u l=0.54u ng=4 m=1",
         "",
         "x1 topp topn en1 en2 en3 en4 en5 en6 en7 up dn trk vref vcm vboost vdd 0 cdac",
         "",
@@ -171,24 +168,23 @@ def measure(time, wave, vdd):
     figures = {}
     diff = [p - n for p, n in zip(wave["topp"], wave["topn"])]
 
-    # shift group move after the sampling edge, common mode, so each plate alone
-    shift = []
-    for frame in (0, 1):
-        start, deadline = falling(frame, 0), rising(frame, 1)
-        for top in ("topp", "topn"):
-            window = (deadline + 0.5, deadline + 3.0) if frame == 1 else (rising(0, 6), rising(0, 8))
-            shift.append(dac.settle_time(time, wave[top], start, deadline, window, TOLERANCE))
-    figures["settle_shift_ns"] = max(s for s, _ in shift)
-    figures["error_shift_mv"] = max(abs(e) for _, e in shift) * 1e3
+    # shift group move after the sampling edge, on the common mode
+    # The final value is taken late in the frame: the enabled step lowers its vcm gate to
+    # vdd while armed, which moves the top-plate common mode by about a millivolt.
+    common = [(p + n) / 2 for p, n in zip(wave["topp"], wave["topn"])]
+    settle, error = dac.settle_time(time, common, falling(0, 0), rising(0, 1),
+                                    (rising(0, 5), rising(0, 8)), TOLERANCE)
+    figures["settle_shift_ns"] = settle
+    figures["error_shift_mv"] = abs(error) * 1e3
 
-    # largest step: capacitor 1 decided late in frame 1, nothing moves after it
-    decision = dac.crossings(time, wave["up"], vdd / 2, True, rising(1, 1), rising(1, 2))
+    # largest step: capacitor 1 decided late in frame 0, nothing moves after it
+    decision = dac.crossings(time, wave["up"], vdd / 2, True, rising(0, 1), rising(0, 2))
     if not decision:
-        raise dac.MeasurementError("no MSB decision in frame 1")
-    msb, msb_error = dac.settle_time(time, diff, decision[0], rising(1, 2),
-                                     (rising(1, 5), rising(1, 8)), TOLERANCE)
+        raise dac.MeasurementError("no MSB decision in frame 0")
+    msb, msb_error = dac.settle_time(time, diff, decision[0], rising(0, 2),
+                                     (rising(0, 5), rising(0, 8)), TOLERANCE)
     figures["settle_msb_ns"] = msb
-    figures["error_msb_mv"] = abs(msb_error) * 1e3
+    figures["settle_error_lsb"] = abs(msb_error) / LSB
     figures["settle_ns"] = max(figures["settle_shift_ns"], msb)
 
     # switch hand-over and decision to plate moving, every driver
@@ -204,7 +200,7 @@ def measure(time, wave, vdd):
             gap = dac.break_before_make(switches)
             if gap is not None and (worst_gap is None or gap[0] < worst_gap[0]):
                 worst_gap = (gap[0], f"{side}{k} {gap[1]}", gap[2])
-            for frame in range(2, FRAMES):
+            for frame in range(1, FRAMES):
                 for name in ("up", "dn"):
                     falls = (side == "p") == (name == "up")
                     delay = dac.move_delay(time, wave[name], wave[f"x1.bot{side}{k}"], vdd / 2,
@@ -214,17 +210,15 @@ def measure(time, wave, vdd):
                         worst_move = max(worst_move, delay)
     if worst_gap is None or worst_move == 0.0:
         raise dac.MeasurementError("no switch hand-over or plate move found")
-    figures["bbm_ps"] = worst_gap[0] * 1e3
-    figures["move_ps"] = worst_move * 1e3
+    figures["bbm_ns"] = worst_gap[0]
+    figures["move_ns"] = worst_move
 
     # power over the full conversion
-    start, stop = rising(2, 0), rising(3, 0)
-    vboost_src = 2 * vdd
+    start, stop = rising(1, 0), rising(2, 0)
     parts = {
         "power_vref_uw": (wave["i(vref)"], 0.9),
         "power_vcm_uw": (wave["i(vcm)"], 0.45),
-        "power_drivers_uw": (wave["i(vdd)"], vdd),
-        "power_shifters_uw": (wave["i(vboost)"], vboost_src),
+        "power_vdd_uw": (wave["i(vdd)"], vdd),
     }
     total = 0.0
     for name, (current, level) in parts.items():
@@ -243,9 +237,9 @@ def main():
     args = parser.parse_args()
 
     if args.temp is not None:
-        setup = Setup.standalone(args.corner, ["dac_driver"], temp=args.temp)
+        setup = Setup.standalone(args.corner, CELLS, temp=args.temp)
     else:
-        setup = Setup.from_environment(args.corner, ["dac_driver"])
+        setup = Setup.from_environment(args.corner, CELLS)
     directory = Path(args.directory) if args.directory else workdir()
     deck, saved = build_deck(setup)
     try:

@@ -13,7 +13,7 @@ from sicora.spice import STDCELL_SPICE, Setup, SimulationError, read_wrdata, run
 CELLS  = ["boost_pump", "bootstrap_switch", "dac_driver"]
 RAMP   = 1e-9
 START  = 5e-9                # first rising clock edge
-FRAMES = 6
+FRAMES = 5
 RATIO  = 1.7                 # rail target as a multiple of vdd
 
 
@@ -28,24 +28,26 @@ def deck(setup, data):
 * ------------------------------------------------------------ sources
 {sampling.supplies(vdd, ramp=RAMP)}
 {sampling.clock(START, vdd)}
-vinp_src vinp_src 0 0.9
+vinp_src vinp_src 0 {sampling.level(0.9, RAMP)}
 rinp vinp_src vinp 50
 vinn_src vinn_src 0 0
 rinn vinn_src vinn 50
 
 * ------------------------------------------------------------ controls
 * Every step is taken in every frame, so all fourteen shifters toggle.
-{sampling.controls(START, FRAMES, vdd, decide=True)}
+* Controls rise with the supplies, as the logic's outputs would.
+{sampling.controls(START, FRAMES, vdd, decide=True, ramp=RAMP)}
 * ------------------------------------------------------------ circuit
 {sampling.sampler(pump=True)}
-.tran 20p {stop:.4e}
+* Gear at reltol 1e-3 stopped with a too-small time step in the isolated-well
+* diodes at slow, -20 C; the trapezoidal rule is used instead.
+.tran 1n {stop:.4e}
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=trap reltol=1e-3
 save v(vboost)
 run
 wrdata {data} v(vboost)
-echo "bench_done = 1"
 .endc
 .end
 """
@@ -55,9 +57,10 @@ def main():
     setup = Setup.from_environment(default_corner="tt", cells=CELLS)
     vdd = setup.corner["vdd"]
     data = workdir() / "startup.dat"
-    figures = run(deck(setup, data.name), "startup")
-    if figures.get("bench_done") != 1:
-        raise SimulationError("startup: deck did not finish")
+    data.unlink(missing_ok=True)
+    run(deck(setup, data.name), "startup")
+    if not data.exists():
+        raise SimulationError("startup: no waveform written")
     times, (rail,) = sampling.columns(read_wrdata(data), 1)
 
     # figures

@@ -2,10 +2,7 @@
 # ---------------------------------------------------------------------------
 # scripts/gen_level_detector.py   types out xschem/level_detector.sch
 # ---------------------------------------------------------------------------
-"""Writes the level detector schematic: two StrongARM latches, held outputs, clock gate.
-
-Usage: python3 scripts/gen_level_detector.py > xschem/level_detector.sch
-"""
+"""Run from the repository root: python3 scripts/gen_level_detector.py > xschem/level_detector.sch"""
 import sys
 
 PR = "sg13g2_pr"
@@ -21,8 +18,8 @@ CROSS_N     = dict(w="1u",   l="0.13u", ng=1)
 RESET       = dict(w="0.5u", l="0.13u", ng=1)
 LOAD_WIDTH  = "1.14e-6"
 LOAD_BASE   = "1.14e-6"     # every p and output node carries one load capacitor
-SKEW_PAIR   = "1.265e-6"    # integration node of the handicapped side
-SKEW_OUTPUT = "1.21e-6"     # output node of the other side, against the corner spread
+SKEW_PAIR   = "1.40e-6"     # integration node of the handicapped side
+SKEW_OUTPUT = "1.422e-6"    # output node of the other side, against the corner spread
 
 REASONS = {
     "pair":  "input pair 8u/0.54u (4.3 um2): 1.5 mV offset sigma, wide for weak inversion at 0.34 V common mode",
@@ -31,14 +28,15 @@ REASONS = {
     "crossn": "cross NMOS 1u: half the PMOS, pulls the losing output back to ground",
     "reset": "reset 0.5u: clears the nodes within the 4 ns low phase at slow",
     "load":  "load capacitor 1.14u square: smallest cap_cmim, the matched base of every node",
-    "skew":  "integration node skew: sets the threshold near 1.75 mV",
-    "counter": "output node skew against it: its offset grows faster towards fast, flattening the corners",
+    "skew":  "integration node 1.14u x 1.40u: moves the threshold outward, more at fast than at slow",
+    "counter": "output node 1.14u x 1.422u: pulls it back, much more at fast, so the window is nearly equal at every corner",
 }
 
 
 class Sheet:
     def __init__(self):
-        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+                      "T {level_detector: typed out by scripts/gen_level_detector.py} 0 -400 0 0 0.4 0.4 {}"]
         self.count = {}
         self.x = 0
         self.y = 0

@@ -23,37 +23,47 @@ PUMP_PORTS = [("ipin", "clk"), ("opin", "vboost"), ("iopin", "vdd"), ("iopin", "
 # isolbox: name, "isolbox", p-well, n-well, substrate, w (um), l (um), reason
 PUMP_DEVICES = [
     # clock phases
-    ("MC1P", LV_P, "c1", "clk", "vdd", "vdd", 0.6, 0.13, 1, "input stage, light load on clk"),
-    ("MC1N", LV_N, "c1", "clk", "vss", "vss", 0.3, 0.13, 1, "input stage"),
-    ("MC2P", LV_P, "c2", "c1", "vdd", "vdd", 1.2, 0.13, 1, "second phase"),
-    ("MC2N", LV_N, "c2", "c1", "vss", "vss", 0.6, 0.13, 1, "second phase"),
-    ("MDAP", LV_P, "ba", "c2", "vdd", "vdd", 2.0, 0.13, 1, "drives flying cap A, edge well under 1 ns"),
-    ("MDAN", LV_N, "ba", "c2", "vss", "vss", 1.0, 0.13, 1, "drives flying cap A"),
-    ("MDBP", LV_P, "bb", "c1", "vdd", "vdd", 2.0, 0.13, 1, "drives flying cap B"),
-    ("MDBN", LV_N, "bb", "c1", "vss", "vss", 1.0, 0.13, 1, "drives flying cap B"),
+    ("MC1P", LV_P, "c1", "clk", "vdd", "vdd", 1.0, 0.13, 1, "input stage, light load on clk"),
+    ("MC1N", LV_N, "c1", "clk", "vss", "vss", 0.5, 0.13, 1, "input stage"),
+    ("MC2P", LV_P, "c2", "c1", "vdd", "vdd", 3.0, 0.13, 1, "second phase, fan-out 4 into MDA"),
+    ("MC2N", LV_N, "c2", "c1", "vss", "vss", 1.5, 0.13, 1, "second phase"),
+    ("MDAP", LV_P, "ba", "c2", "vdd", "vdd", 12.0, 0.13, 3, "drives 2 pF flying cap A in about 0.4 ns"),
+    ("MDAN", LV_N, "ba", "c2", "vss", "vss", 6.0, 0.13, 2, "drives flying cap A"),
+    ("MDBP", LV_P, "bb", "c1", "vdd", "vdd", 12.0, 0.13, 3, "drives flying cap B"),
+    ("MDBN", LV_N, "bb", "c1", "vss", "vss", 6.0, 0.13, 2, "drives flying cap B"),
 
     # flying capacitors
-    ("CFA", "cap_cmim", "ta", "ba", 16.0, 16.0, "0.38 pF: about 20 uA out at 120 MHz for 100 mV droop"),
-    ("CFB", "cap_cmim", "tb", "bb", 16.0, 16.0, "0.38 pF, matches CFA"),
+    ("CFA", "cap_cmim", "ta", "ba", 36.0, 36.0, "2.0 pF: a quarter of the reservoir a cycle, start-up under 300 ns at slow"),
+    ("CFB", "cap_cmim", "tb", "bb", 36.0, 36.0, "2.0 pF, matches CFA"),
 
     # transfer devices
-    ("MNA", LV_N, "ta", "tb", "vdd", "vdd", 1.0, 0.13, 1, "LV in the isolated p-well at vdd: Vgs = vdd, no body effect"),
-    ("MNB", LV_N, "tb", "ta", "vdd", "vdd", 1.0, 0.13, 1, "LV in the isolated p-well at vdd"),
-    ("MPA", LV_P, "ta", "tb", "vboost", "vboost", 2.0, 0.13, 1, "LV, n-well at vboost; its junction also clamps ta at start-up"),
-    ("MPB", LV_P, "tb", "ta", "vboost", "vboost", 2.0, 0.13, 1, "LV, n-well at vboost"),
-    ("DISO", "isolbox", "vdd", "vboost", "vss", 6.0, 6.0, "isolated p-well of MNA and MNB, n-ring at vboost"),
+    ("MNA", LV_N, "ta", "tb", "vdd", "vdd", 4.0, 0.13, 2, "LV in the isolated p-well at vdd: Vgs = vdd, no body effect"),
+    ("MNB", LV_N, "tb", "ta", "vdd", "vdd", 4.0, 0.13, 2, "LV in the isolated p-well at vdd"),
+    ("MPA", LV_P, "ta", "tb", "vboost", "vboost", 8.0, 0.13, 2, "LV, n-well at vboost; its junction also clamps ta at start-up"),
+    ("MPB", LV_P, "tb", "ta", "vboost", "vboost", 8.0, 0.13, 2, "LV, n-well at vboost"),
+    ("DISO", "isolbox", "vdd", "vboost", "vss", 10.0, 10.0, "isolated p-well of MNA and MNB, n-ring at vboost"),
 
     # reservoir
-    ("CR1", "cap_cmim", "vboost", "vss", 30.0, 30.0, "reservoir, 1.35 pF each: burst of the shifters under 50 mV"),
+    ("CR1", "cap_cmim", "vboost", "vss", 30.0, 30.0, "reservoir, 1.35 pF each"),
     ("CR2", "cap_cmim", "vboost", "vss", 30.0, 30.0, "reservoir"),
     ("CR3", "cap_cmim", "vboost", "vss", 30.0, 30.0, "reservoir"),
     ("CR4", "cap_cmim", "vboost", "vss", 30.0, 30.0, "reservoir"),
     ("CR5", "cap_cmim", "vboost", "vss", 30.0, 30.0, "reservoir"),
     ("CR6", "cap_cmim", "vboost", "vss", 30.0, 30.0, "reservoir"),
+    ("MR1", HV_N, "vss", "vboost", "vss", "vss", 40.0, 10.0, 4, "thick-oxide gate cap, about 1.8 pF: 26 pF in all keeps the vcm gate burst under 50 mV"),
+    ("MR2", HV_N, "vss", "vboost", "vss", "vss", 40.0, 10.0, 4, "thick-oxide reservoir"),
+    ("MR3", HV_N, "vss", "vboost", "vss", "vss", 40.0, 10.0, 4, "thick-oxide reservoir"),
+    ("MR4", HV_N, "vss", "vboost", "vss", "vss", 40.0, 10.0, 4, "thick-oxide reservoir"),
+    ("MR5", HV_N, "vss", "vboost", "vss", "vss", 40.0, 10.0, 4, "thick-oxide reservoir"),
+    ("MR6", HV_N, "vss", "vboost", "vss", "vss", 40.0, 10.0, 4, "thick-oxide reservoir"),
+    ("MR7", HV_N, "vss", "vboost", "vss", "vss", 40.0, 10.0, 4, "thick-oxide reservoir"),
+    ("MR8", HV_N, "vss", "vboost", "vss", "vss", 40.0, 10.0, 4, "thick-oxide reservoir"),
+    ("MR9", HV_N, "vss", "vboost", "vss", "vss", 40.0, 10.0, 4, "thick-oxide reservoir"),
+    ("MR10", HV_N, "vss", "vboost", "vss", "vss", 40.0, 10.0, 4, "thick-oxide reservoir"),
 ]
 
-PUMP_WIRES = [("c1", 1.0), ("c2", 1.0), ("ba", 4.0), ("bb", 4.0), ("ta", 3.0), ("tb", 3.0),
-              ("vboost", 20.0)]
+PUMP_WIRES = [("c1", 1.0), ("c2", 2.0), ("ba", 14.0), ("bb", 14.0), ("ta", 5.0), ("tb", 5.0),
+              ("vboost", 30.0)]
 PUMP_NOTE = "Wire loads include the MIM bottom plates (about 8 aF/um2 to substrate)."
 
 # ---------------------------------------------------------------- bootstrap_switch

@@ -140,3 +140,67 @@ def move_delay(time, decision, bottom, level, start, stop, departure):
         if edge <= t <= stop and (v - before) * math.copysign(1, departure) >= abs(departure):
             return t - edge
     raise MeasurementError(f"bottom plate does not move after the decision at {edge:g}")
+
+
+# ---------------------------------------------------------------- sources
+def pwl(events, high, edge, start=0):
+    """PWL text from (time ns, level 0/1) changes, starting at start, with edges of edge ns."""
+    points = [f"0 {start * high:g}"]
+    level = start
+    last = 0.0
+    for instant, new in sorted(events):
+        if new == level:
+            continue
+        if instant < last:
+            raise MeasurementError(f"source changes at {instant:g} ns before its last edge ended")
+        points.append(f"{instant:.4f}n {level * high:g}")
+        points.append(f"{instant + edge:.4f}n {new * high:g}")
+        level = new
+        last = instant + edge
+    return " ".join(points)
+
+
+def level_at(time, values, instant):
+    """Value at one instant, linearly interpolated."""
+    _check(time, values)
+    return _value_at(time, values, instant)
+
+
+# ---------------------------------------------------------------- late-decision capture
+def capture_summary(arrivals, counted, followed):
+    """Compare the logic's read of a decision with the driver's, arrival by arrival.
+
+    arrivals are decision times relative to the read edge (ns); counted says whether the
+    logic's flop took the decision, followed whether the bottom plate left vcm. The band
+    must start where both take it and end where neither does.
+    Returns mismatches (counted, plate stayed), spurious (plate moved, not counted) and
+    margin_ns, the last followed arrival less the last counted one.
+    """
+    if not arrivals or not len(arrivals) == len(counted) == len(followed):
+        raise MeasurementError("capture sweep missing or of unequal length")
+    order = sorted(range(len(arrivals)), key=lambda index: arrivals[index])
+    arrivals = [arrivals[index] for index in order]
+    counted = [bool(counted[index]) for index in order]
+    followed = [bool(followed[index]) for index in order]
+    if not (counted[0] and followed[0]):
+        raise MeasurementError(f"earliest arrival {arrivals[0]:g} ns not taken by both: widen the band")
+    if counted[-1] or followed[-1]:
+        raise MeasurementError(f"latest arrival {arrivals[-1]:g} ns still taken: widen the band")
+
+    last_counted = max(a for a, c in zip(arrivals, counted) if c)
+    last_followed = max(a for a, f in zip(arrivals, followed) if f)
+    return {
+        "mismatches": sum(1 for c, f in zip(counted, followed) if c and not f),
+        "spurious": sum(1 for c, f in zip(counted, followed) if f and not c),
+        "margin_ns": last_followed - last_counted,
+    }
+
+
+def last_change(arrivals, taken):
+    """Arrival midway between the last taken arrival and the next one."""
+    pairs = sorted(zip(arrivals, taken))
+    taken_at = [index for index, (_, was) in enumerate(pairs) if was]
+    if not taken_at or taken_at[-1] == len(pairs) - 1:
+        raise MeasurementError("the sweep has no arrival after the last one taken")
+    index = taken_at[-1]
+    return (pairs[index][0] + pairs[index + 1][0]) / 2

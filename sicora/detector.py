@@ -18,6 +18,8 @@ def columns(rows, count):
     for row in rows:
         if len(row) != count + 1:
             raise MeasurementError(f"expected {count + 1} fields, got {len(row)}")
+        if not all(math.isfinite(value) for value in row):
+            raise MeasurementError("waveform holds a non-finite value")
     times = [row[0] for row in rows]
     if any(b <= a for a, b in zip(times, times[1:])):
         raise MeasurementError("time axis not increasing")
@@ -35,51 +37,69 @@ def value_at(times, values, t):
     return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
 
 
-def crossing(times, values, level, start, stop):
-    """First time in [start, stop] at which the waveform crosses level, either way."""
+def crossing(times, values, level, start, stop, rising=True):
+    """First time in [start, stop] at which the waveform passes level in one direction, or None."""
+    sign = 1 if rising else -1
     previous = value_at(times, values, start)
-    if previous == level:
-        return start
-    index = bisect_left(times, start)
     t_prev = start
+    index = bisect_left(times, start)
     while index < len(times) and times[index] <= stop:
         t, v = times[index], values[index]
-        if (v - level) * (previous - level) <= 0 and v != previous:
+        if sign * (previous - level) < 0 <= sign * (v - level):
             return t_prev + (level - previous) * (t - t_prev) / (v - previous)
         t_prev, previous = t, v
         index += 1
     return None
 
 
+def differential_mv(times, plus, minus, instants):
+    return [1e3 * (value_at(times, plus, t) - value_at(times, minus, t)) for t in instants]
+
+
+def flags_at(times, values, instants, level):
+    return [value_at(times, values, t) > level for t in instants]
+
+
 # ----------------------------------------------------------------- window
 
-def threshold_up(levels, flags):
-    """Input at which a rising-ramp flag turns on for good: (midpoint, low, high).
+def _sorted(levels, flags):
+    if len(levels) != len(flags) or len(levels) < 3:
+        raise MeasurementError("levels and flags differ in length or are too few")
+    if any(math.isnan(level) for level in levels):
+        raise MeasurementError("level is NaN")
+    pairs = sorted(zip(levels, flags))
+    if any(b[0] <= a[0] for a, b in zip(pairs, pairs[1:])):
+        raise MeasurementError("two samples at the same level")
+    return [level for level, _ in pairs], [flag for _, flag in pairs]
 
-    A flag that is off (including an undecided latch) at any level counts as below the
-    threshold, so a late or missing decision moves the threshold outward.
+
+def threshold_up(levels, flags):
+    """Level above which a flag is on everywhere: (midpoint, low, high).
+
+    An off flag anywhere (an undecided latch included) holds the threshold above it,
+    so a late or missing decision widens the window.
     """
-    _check_ramp(levels, flags)
+    levels, flags = _sorted(levels, flags)
     off = [k for k, flag in enumerate(flags) if not flag]
     if not off:
         raise MeasurementError("flag on over the whole ramp, threshold below its start")
     last = off[-1]
     if last == len(flags) - 1:
-        raise MeasurementError("flag off at the end of the ramp, threshold above its end")
+        raise MeasurementError("flag off at the top of the ramp, threshold above its end")
     low, high = levels[last], levels[last + 1]
     return (low + high) / 2, low, high
 
 
 def threshold_down(levels, flags):
-    """Input at which a rising-ramp flag turns off for good: (midpoint, low, high)."""
-    _check_ramp(levels, flags)
-    on = [k for k, flag in enumerate(flags) if flag]
-    if not on:
-        raise MeasurementError("flag off over the whole ramp, threshold below its start")
-    last = on[-1]
-    if last == len(flags) - 1:
-        raise MeasurementError("flag on at the end of the ramp, threshold above its end")
-    low, high = levels[last], levels[last + 1]
+    """Level below which a flag is on everywhere: (midpoint, low, high)."""
+    levels, flags = _sorted(levels, flags)
+    off = [k for k, flag in enumerate(flags) if not flag]
+    if not off:
+        raise MeasurementError("flag on over the whole ramp, threshold above its end")
+    first = off[0]
+    if first == 0:
+        raise MeasurementError("flag off at the bottom of the ramp, threshold below its start")
+    low, high = levels[first - 1], levels[first]
     return (low + high) / 2, low, high
 
 
@@ -96,24 +116,33 @@ def width_ok(width_mv, low=-1.75, high=8.75):
     return 1 if low <= width_mv <= high else 0
 
 
-def _check_ramp(levels, flags):
-    if len(levels) != len(flags) or len(levels) < 3:
-        raise MeasurementError("levels and flags differ in length or are too few")
-    if any(b <= a for a, b in zip(levels, levels[1:])):
-        raise MeasurementError("ramp levels not rising")
-
-
-def flags_at(times, values, edges, level):
-    return [value_at(times, values, t) > level for t in edges]
+def line_fit(x, y):
+    """Least-squares slope and offset of y against x."""
+    if len(x) != len(y) or len(x) < 2:
+        raise MeasurementError("too few points for a line")
+    mean_x, mean_y = sum(x) / len(x), sum(y) / len(y)
+    spread = sum((a - mean_x) ** 2 for a in x)
+    if spread == 0:
+        raise MeasurementError("no spread in x")
+    slope = sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / spread
+    if slope <= 0:
+        raise MeasurementError("sampled level does not rise with the input")
+    return slope, mean_y - slope * mean_x
 
 
 # ----------------------------------------------------------------- decision
 
 def decision_time(times, values, edge, read, level):
-    """Time from a clock edge to the output crossing level, within that cycle's read edge."""
+    """Time from a clock edge to a held output rising through level, before the read edge.
+
+    An output still holding the previous decision must first be cleared by the edge.
+    """
+    start = edge
     if value_at(times, values, edge) > level:
-        raise MeasurementError("output already high at the clock edge")
-    found = crossing(times, values, level, edge, read)
+        start = crossing(times, values, level, edge, read, rising=False)
+        if start is None:
+            raise MeasurementError("held output not cleared after the clock edge")
+    found = crossing(times, values, level, start, read)
     if found is None:
         raise MeasurementError("no decision before the read edge")
     return found - edge

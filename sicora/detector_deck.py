@@ -1,117 +1,171 @@
 # ---------------------------------------------------------------------------
-# sicora/detector_deck.py   level detector testbench decks
+# sicora/detector_deck.py   level detector decks on the sampled front end
 # ---------------------------------------------------------------------------
+import sys
 from dataclasses import dataclass
 
-from sicora.spice import STDCELL_SPICE
+from sicora import detector
+from sicora.spice import ROOT, STDCELL_SPICE, SimulationError, read_wrdata, run, workdir
 
-PERIOD = 8.333e-9
-EDGE = 100e-12
-FIRST_EDGE = 10e-9          # rising edge of the first evaluated cycle
-TRACK_START = 0.6e-9        # after the falling edge
-TRACK_END = 1.4e-9          # before the next rising edge
-INPUT_CM = 0.45
-SHIFTED_CM = 0.34
+# ----------------------------------------------------------------- timing
+PERIOD      = 1 / 120e6
+EDGE        = 100e-12
+FIRST_EDGE  = 2e-9           # first rising edge of the bench clock
+LEAD_CYCLES = 1              # track from the start before the first frame
+FRAME       = 5              # cycles a frame: sample, evaluate, read, hold, track
+HOLD        = 1              # cycles from the read edge to the start of track
+LOGIC_DELAY = 0.4e-9         # logic outputs after their clock edge
+MAX_STEP    = 0.25e-9
+RELTOL      = (1e-3, 1e-4)   # first try, then the retry after a stalled time step
+SAMPLE_LEAD = 50e-12         # top plates read this long before the evaluating edge
+
+# ----------------------------------------------------------------- levels
+INPUT_CM    = 0.45
 SOURCE_OHMS = 50
-OBSERVED = ("topp", "topn", "ua", "da", "ub", "db", "up", "dn")
+OBSERVED    = ("clk", "topp", "topn", "ua", "da", "ub", "db")
 
 
 @dataclass
-class Cycle:
-    """One evaluated cycle: rising edge, read (falling) edge and sampling instant."""
-    rise: float
-    read: float
+class Frame:
+    """One sample and one evaluation: sampling instant, evaluating edge, read edge, next track."""
     sample: float
+    evaluate: float
+    read: float
+    track: float
 
 
-def cycles(count):
+def edge(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def frames(count):
     result = []
-    for k in range(count):
-        rise = FIRST_EDGE + k * PERIOD
-        result.append(Cycle(rise=rise, read=rise + PERIOD / 2, sample=rise - TRACK_END))
+    for number in range(count):
+        rise = edge(LEAD_CYCLES + FRAME * number)
+        read = rise + 1.5 * PERIOD
+        result.append(Frame(sample=rise + PERIOD / 2, evaluate=rise + PERIOD, read=read,
+                            track=read + HOLD * PERIOD + LOGIC_DELAY))
     return result
 
 
+def stop_time(count):
+    return frames(count)[-1].read + 0.5e-9
+
+
+# ----------------------------------------------------------------- sources
 def pwl(points):
-    return "PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def input_sources(levels):
-    """Differential input held at one level per cycle, stepped during the low phase."""
-    plus, minus = [(0.0, INPUT_CM + levels[0] / 2)], [(0.0, INPUT_CM - levels[0] / 2)]
-    for cycle, level in zip(cycles(len(levels)), levels):
-        t_step = cycle.rise - PERIOD / 2 + 0.2e-9
-        for points, sign in ((plus, 1), (minus, -1)):
-            previous = points[-1][1]
-            points.append((t_step, previous))
-            points.append((t_step + EDGE, INPUT_CM + sign * level / 2))
-    return pwl(plus), pwl(minus)
-
-
-def track_points(count, vdd):
-    """trk high through each low phase, falling 1.4 ns before the evaluating edge."""
-    points = [(0.0, vdd)]
-    for cycle in cycles(count):
-        points += [(cycle.sample, vdd), (cycle.sample + EDGE, 0.0),
-                   (cycle.read + TRACK_START, 0.0), (cycle.read + TRACK_START + EDGE, vdd)]
+def steps(changes, vdd):
+    """PWL points of a logic signal from (time, 0 or 1) changes, EDGE-long ramps."""
+    points = [(0.0, changes[0][1] * vdd)]
+    level = changes[0][1]
+    for instant, new in changes[1:]:
+        if new != level:
+            points += [(instant, level * vdd), (instant + EDGE, new * vdd)]
+            level = new
     return points
 
 
-def deck(setup, levels, title, data_file):
-    """Detector on the sampled DAC top plates, one sample and one evaluation a cycle."""
-    count = len(levels)
-    stop = cycles(count)[-1].read + 1e-9
+def track_changes(count):
+    """Track through the lead, then in the last cycles of every frame."""
+    changes = [(0.0, 1)]
+    for frame in frames(count):
+        changes += [(frame.sample + LOGIC_DELAY, 0), (frame.track, 1)]
+    return changes
+
+
+def enable_changes(count):
+    changes = [(0.0, 0)]
+    for frame in frames(count):
+        changes += [(frame.sample + LOGIC_DELAY, 1), (frame.read + LOGIC_DELAY, 0)]
+    return changes
+
+
+def staircase(levels):
+    """Differential input of each frame, stepped as the track phase before it starts."""
+    points = [(0.0, levels[0])]
+    for frame, level in zip(frames(len(levels)), levels[1:]):
+        points += [(frame.track, points[-1][1]), (frame.track + EDGE, level)]
+    return points
+
+
+# ----------------------------------------------------------------- deck
+def deck(setup, levels, title, data_file, reltol=RELTOL[0]):
+    """Detector on its DAC, sampled through both switches; one level and one evaluation a frame.
+
+    The step enables stay low, so the array holds each sample and the next track
+    phase starts from the shifted level alone. The drivers still load up and dn.
+    """
     vdd = setup.corner["vdd"]
-    vin_plus, vin_minus = input_sources(levels)
-    clock_start = FIRST_EDGE - 2 * PERIOD - EDGE / 2
+    count = len(levels)
+    plus = [(t, INPUT_CM + v / 2) for t, v in staircase(levels)]
+    minus = [(t, INPUT_CM - v / 2) for t, v in staircase(levels)]
+    high = PERIOD / 2 - EDGE
+    enables = []
+    for k in range(1, 8):
+        enables += [f"ven{k} en{k}_l 0 0",
+                    f"xen{k} en{k} en{k}_l vdd vss sg13g2_dlygate4sd3_1"]
+
     lines = [
         f"* {title}",
         setup.header,
         f".include {STDCELL_SPICE}",
         setup.netlist,
-        ".include spice/cdac.spice" if False else "",
+        f".include {ROOT / 'spice' / 'cdac.spice'}",
         "",
-        "* supplies and bench levels",
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        "Vref vref_src 0 {vref}",
-        "Rref vref_src vref 2",
-        "Vcm vcm_src 0 {vcm}",
-        "Rcm vcm_src vcm 2",
+        "* ------------------------------------------------------------ supplies",
+        "vdd     vdd      0 {vdd}",
+        "vss     vss      0 0",
+        "vrefsrc vref_src 0 {vref}",
+        "rref    vref_src vref 2",
+        "vcmsrc  vcm_src  0 {vcm}",
+        "rcm     vcm_src  vcm  2",
         "",
-        "* bit clock through 50 ohm",
-        f"Vclk clk_src 0 PULSE(0 {{vdd}} {clock_start:.6e} {EDGE:.3e} {EDGE:.3e} "
-        f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
-        f"Rclk clk_src clk {SOURCE_OHMS}",
+        "* ------------------------------------------------------------ clock",
+        f"vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:.1e} {EDGE:.1e} "
+        f"{high:.6e} {PERIOD:.6e})",
+        f"rclk clk_src clk {SOURCE_OHMS}",
+        "xclkbuf clk_core clk vdd vss sg13g2_buf_4",
+        "xclklog clk_logic clk_core vdd vss sg13g2_buf_1",
         "",
-        "* controls from the logic through kit cells",
-        f"Vcmp cmp_src 0 {pwl([(0, 0), (FIRST_EDGE - PERIOD / 2 + 0.5e-9, 0), (FIRST_EDGE - PERIOD / 2 + 0.6e-9, vdd)])}",
-        "Xcmp cmp_en cmp_src vdd vss sg13g2_buf_1",
-        f"Vtrk trk_src 0 {pwl(track_points(count, vdd))}",
-        "Xtrk trk trk_src vdd vss sg13g2_buf_4",
+        "* ------------------------------------------------------------ input",
+        f"vinp inp_src 0 {pwl(plus)}",
+        f"vinn inn_src 0 {pwl(minus)}",
+        f"rinp inp_src vinp {SOURCE_OHMS}",
+        f"rinn inn_src vinn {SOURCE_OHMS}",
         "",
-        "* input through 50 ohm",
-        f"Vinp inp_src 0 {vin_plus}",
-        f"Vinn inn_src 0 {vin_minus}",
-        f"Rinp inp_src vinp {SOURCE_OHMS}",
-        f"Rinn inn_src vinn {SOURCE_OHMS}",
+        "* ------------------------------------------------------------ logic outputs",
+        f"vtrk trk_l 0 {pwl(steps(track_changes(count), vdd))}",
+        "xtrkbuf trk trk_l vdd vss sg13g2_buf_8",
+        f"vcmp cmp_en_l 0 {pwl(steps(enable_changes(count), vdd))}",
+        "xcmpbuf cmp_en cmp_en_l vdd vss sg13g2_buf_1",
+        *enables,
         "",
-        front_end(),
+        "* ------------------------------------------------------------ front end",
+        "xpump clk_core vboost vdd vss boost_pump",
+        "xswitchp vinp topp trk vboost vdd vss bootstrap_switch",
+        "xswitchn vinn topn trk vboost vdd vss bootstrap_switch",
+        "xdac topp topn en1 en2 en3 en4 en5 en6 en7 up dn trk vref vcm vboost vdd vss cdac",
         "",
-        "* detector and its loads",
-        "Xdut topp topn clk cmp_en up dn ua da ub db vdd vss level_detector",
-        "Xlogic_up up_logic up vdd vss sg13g2_buf_1",
-        "Xlogic_dn dn_logic dn vdd vss sg13g2_buf_1",
-    ]
-    for flag in ("ua", "da", "ub", "db"):
-        lines.append(f"X{flag}_probe {flag}_logic {flag} vdd vss sg13g2_buf_1")
-    lines += [
+        "* ------------------------------------------------------------ detector and logic inputs",
+        "xdetector topp topn clk_core cmp_en up dn ua da ub db vdd vss level_detector",
+        "xupbuf up_a up vdd vss sg13g2_buf_1",
+        "xdnbuf dn_a dn vdd vss sg13g2_buf_1",
+        "",
+        "* The pump and the boot capacitors start charged, because start-up is a bench of its own.",
+        f".ic v(vboost)={1.9 * vdd:.4f}",
+        f".ic v(xswitchp.nt)={vdd + plus[0][1]:.4f} v(xswitchp.nb)={plus[0][1]:.4f}",
+        f".ic v(xswitchn.nt)={vdd + minus[0][1]:.4f} v(xswitchn.nb)={minus[0][1]:.4f}",
+        ".options klu",
         "",
         ".control",
         "set num_threads=1",
-        "option method=gear reltol=1e-4",
-        "save " + " ".join(OBSERVED),
-        f"tran 20p {stop:.6e}",
+        f"option method=gear reltol={reltol:g}",
+        "save " + " ".join(f"v({node})" for node in OBSERVED),
+        f"tran 20p {stop_time(count):.6e} 0 {MAX_STEP:.3e}",
+        "rusage time totiter traniter tranpoints tranaccept tranrejected",
         "set wr_singlescale",
         f"wrdata {data_file} " + " ".join(f"v({node})" for node in OBSERVED),
         "echo bench_done = 1",
@@ -121,17 +175,86 @@ def deck(setup, levels, title, data_file):
     return "\n".join(lines) + "\n"
 
 
-def front_end():
-    """Stand-in top plates: 2.56 pF kit capacitors a side behind the 50 ohm source."""
-    lines = ["* stand-in DAC top plates (to be replaced by the switches and cdac)",
-             "Bshiftp vsp 0 V=v(vinp)-0.11",
-             "Bshiftn vsn 0 V=v(vinn)-0.11",
-             "Rsp vsp topp 50",
-             "Rsn vsn topn 50"]
-    for side in ("p", "n"):
-        for k in range(4):
-            lines.append(f"Xcap{side}{k} top{side} vss cap_cmim w=26.1e-6 l=16.3e-6")
-    for side in ("p", "n"):
-        for k in range(14):
-            lines.append(f"Xdrv{side}{k} drv{side}{k} {'up' if side == 'p' else 'dn'} vdd vss sg13g2_inv_1")
-    return "\n".join(lines)
+# ----------------------------------------------------------------- runs
+@dataclass
+class Run:
+    """Levels asked for, levels sampled at each evaluating edge (mV) and held decisions."""
+    source_mv: list
+    sampled_mv: list
+    flags: dict
+    times: list
+    waves: dict
+    frames: list
+
+
+def simulate(setup, levels_mv, name):
+    """One deck: sample each level, evaluate once, and read the held decisions."""
+    data = f"{name}.dat"
+    levels = [level * 1e-3 for level in levels_mv]
+
+    # The pump's isolation-well diode can stall the time step at the looser
+    # tolerance, so such a run is repeated once at the tighter one.
+    try:
+        figures = run(deck(setup, levels, f"level detector {name}", data), name)
+    except SimulationError:
+        if not stalled(workdir() / f"{name}.log"):
+            raise
+        print(f"# {name}: time step stalled, repeated at reltol={RELTOL[1]:g}", file=sys.stderr)
+        figures = run(deck(setup, levels, f"level detector {name}", data, RELTOL[1]), name)
+    if figures.get("bench_done") != 1:
+        raise SimulationError(f"{name}: deck did not finish")
+    times, columns = detector.columns(read_wrdata(workdir() / data), len(OBSERVED))
+    waves = dict(zip(OBSERVED, columns))
+    frame_list = frames(len(levels_mv))
+    sampled, flags = decisions(times, waves, frame_list, setup.corner["vdd"])
+    return Run(list(levels_mv), sampled, flags, times, waves, frame_list)
+
+
+def stalled(log_path):
+    return log_path.exists() and "timestep too small" in log_path.read_text().lower()
+
+
+def decisions(times, waves, frame_list, vdd):
+    """Top-plate difference just before each evaluating edge (mV), and the decisions held at its read edge."""
+    edges = [clock_edge(times, waves["clk"], frame, vdd) for frame in frame_list]
+    sampled = detector.differential_mv(times, waves["topp"], waves["topn"],
+                                       [edge - SAMPLE_LEAD for edge in edges])
+    reads = [frame.read for frame in frame_list]
+    flags = {flag: detector.flags_at(times, waves[flag], reads, vdd / 2)
+             for flag in ("ua", "da", "ub", "db")}
+    return sampled, flags
+
+
+def clock_edge(times, clock, frame, vdd):
+    """Evaluating edge at the clk pin, where it crosses half the supply."""
+    found = detector.crossing(times, clock, vdd / 2, frame.evaluate - PERIOD / 4,
+                              frame.evaluate + PERIOD / 4)
+    if found is None:
+        raise detector.MeasurementError(f"no clock edge near {frame.evaluate:.4e} s")
+    return found
+
+
+# ----------------------------------------------------------------- threshold search
+def fine_levels(brackets, slope, offset, count):
+    """Source levels across each bracket of sampled levels: a lead-in at its low end, then count more."""
+    levels = []
+    for low, high in sorted(set(brackets)):
+        for k in range(count + 1):
+            target = low + (high - low) * k / (count + 1)
+            levels.append((target - offset) / slope)
+    return levels
+
+
+def search(setup, coarse_mv, fine_count):
+    """Both thresholds: a coarse ramp, then a fine one across each bracket found."""
+    coarse = simulate(setup, coarse_mv, "coarse")
+    slope, offset = detector.line_fit(coarse.source_mv, coarse.sampled_mv)
+    first = detector.window(coarse.sampled_mv, coarse.flags["ua"], coarse.flags["db"])
+    brackets = [first["thr_a"][1:], first["thr_b"][1:]]
+    fine = simulate(setup, fine_levels(brackets, slope, offset, fine_count), "fine")
+
+    sampled = coarse.sampled_mv + fine.sampled_mv
+    result = detector.window(sampled, coarse.flags["ua"] + fine.flags["ua"],
+                             coarse.flags["db"] + fine.flags["db"])
+    result["slope"], result["offset"] = detector.line_fit(coarse.source_mv + fine.source_mv, sampled)
+    return result

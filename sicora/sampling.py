@@ -22,17 +22,25 @@ class MeasurementError(ValueError):
     pass
 
 
-def pwl(points):
-    """PWL text from (time, level) pairs, with EDGE-long ramps at every change."""
+def pwl(points, ramp=None):
+    """PWL text from (time, level) pairs, with EDGE-long ramps at every change.
+
+    With ramp=t the first level is reached from 0 V in t, beside the supply ramp.
+    """
     parts = []
     level = None
     for time, value in points:
         if level is None:
-            parts.append(f"0 {value:.6g}")
+            parts.append(f"0 {value:.6g}" if ramp is None else f"0 0 {ramp:.4e} {value:.6g}")
         elif value != level:
             parts.append(f"{time:.6e} {level:.6g} {time + EDGE:.6e} {value:.6g}")
         level = value
     return "pwl(" + " ".join(parts) + ")"
+
+
+def level(value, ramp=None):
+    """A constant source, or one that rises from 0 V with the supplies."""
+    return f"{value:.6g}" if ramp is None else f"pwl(0 0 {ramp:.4e} {value:.6g})"
 
 
 def track_points(start, frames, vdd):
@@ -58,6 +66,13 @@ def sampling_instants(start, frames):
 
 
 # ------------------------------------------------------------ array
+def array_netlist():
+    """Text of the array subcircuit, for the netlist walkers."""
+    if CDAC_SPICE.exists():
+        return CDAC_SPICE.read_text()
+    return array_spice()
+
+
 def array_spice():
     """The DAC array: spice/cdac.spice where it exists, else a stand-in of the same ports."""
     if CDAC_SPICE.exists():
@@ -159,6 +174,9 @@ def sfdr_db(samples, cycles):
         bin_sum = sum((s - average) * cmath.exp(-2j * math.pi * k * n / count)
                       for n, s in enumerate(samples))
         power.append(abs(bin_sum) ** 2)
+
+    # The Nyquist bin has no mirror image, so it holds twice the power of a tone there.
+    power[-1] /= 2
     tone = power[cycles - 1]
     spur = max(p for k, p in enumerate(power, start=1) if k != cycles)
     if tone <= 0:
@@ -277,8 +295,8 @@ def supplies(vdd, ramp=None):
         levels = {"vdd": f"{vdd}", "vref_src": "{vref}", "vcm_src": "{vcm}"}
     else:
         levels = {"vdd": f"pwl(0 0 {ramp:.3e} {vdd})",
-                  "vref_src": f"pwl(0 0 {ramp:.3e} 0.9)",
-                  "vcm_src": f"pwl(0 0 {ramp:.3e} 0.45)"}
+                  "vref_src": f"pwl(0 0 {ramp:.3e} {{vref}})",
+                  "vcm_src": f"pwl(0 0 {ramp:.3e} {{vcm}})"}
     return "\n".join([
         f"vsupply vdd 0 {levels['vdd']}",
         f"vref_src vref_src 0 {levels['vref_src']}",
@@ -288,16 +306,24 @@ def supplies(vdd, ramp=None):
     ]) + "\n"
 
 
-def controls(start, frames, vdd, decide=True, up=True):
-    """Control-logic outputs through kit cells: trk, the seven step enables, up and dn."""
-    lines = [f"vtrk trk_src 0 {pwl(track_points(start, frames, vdd))}",
+def controls(start, frames, vdd, decide=True, up=True, ramp=None):
+    """Control-logic outputs through kit cells: trk, the seven step enables, up and dn.
+
+    up is a constant decision, or (time, level) points for the up line, dn its complement.
+    """
+    lines = [f"vtrk trk_src 0 {pwl(track_points(start, frames, vdd), ramp)}",
              "xtrkbuf trk trk_src vdd 0 sg13g2_buf_8"]
     for step in range(1, 8):
         points = enable_points(start, frames, step, vdd) if decide else [(0.0, 0.0)]
         lines += [f"ven{step} en{step}_src 0 {pwl(points)}",
                   f"xen{step} en{step} en{step}_src vdd 0 sg13g2_dlygate4sd3_1"]
-    lines += [f"vup up_src 0 {vdd if up else 0}",
-              f"vdn dn_src 0 {0 if up else vdd}",
+    if isinstance(up, bool):
+        up_text, down_text = level(vdd if up else 0, ramp), level(0 if up else vdd, ramp)
+    else:
+        up_text = pwl(up, ramp)
+        down_text = pwl([(time, vdd - value) for time, value in up], ramp)
+    lines += [f"vup up_src 0 {up_text}",
+              f"vdn dn_src 0 {down_text}",
               "xupbuf up up_src vdd 0 sg13g2_buf_1",
               "xdnbuf dn dn_src vdd 0 sg13g2_buf_1"]
     return "\n".join(lines) + "\n"

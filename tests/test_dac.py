@@ -148,3 +148,75 @@ def test_missing_waveform_fails():
 def test_garbled_wrdata_fails():
     with pytest.raises(SimulationError):
         read_wrdata(CASES / "dac_garbled.dat")
+
+
+# ---------------------------------------------------------------- sources
+def test_pwl_edges_and_start_level():
+    text = dac.pwl([(2.0, 1), (5.0, 0)], 1.2, 0.1)
+    assert text == "0 0 2.0000n 0 2.1000n 1.2 5.0000n 1.2 5.1000n 0"
+    assert dac.pwl([(3.0, 0)], 1.0, 0.1, start=1) == "0 1 3.0000n 1 3.1000n 0"
+
+
+def test_pwl_overlapping_edges_fail():
+    with pytest.raises(dac.MeasurementError):
+        dac.pwl([(2.0, 1), (2.05, 0)], 1.2, 0.1)
+
+
+# ---------------------------------------------------------------- late-decision capture
+def sweep(start, stop, step):
+    return [round(start + step * index, 4) for index in range(int(round((stop - start) / step)) + 1)]
+
+
+def test_capture_driver_later_than_flop():
+    arrivals = sweep(-0.5, 1.0, 0.05)
+    counted = [a <= 0.1 for a in arrivals]
+    followed = [a <= 0.4 for a in arrivals]
+    summary = dac.capture_summary(arrivals, counted, followed)
+    assert summary["mismatches"] == 0
+    assert summary["spurious"] == 6
+    assert summary["margin_ns"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_capture_driver_earlier_than_flop_in_either_order():
+    arrivals = sweep(-0.5, 1.0, 0.05)
+    counted = [a <= 0.4 for a in arrivals]
+    followed = [a <= 0.1 for a in arrivals]
+    summary = dac.capture_summary(arrivals, counted, followed)
+    assert summary["mismatches"] == 6
+    assert summary["spurious"] == 0
+    assert summary["margin_ns"] == pytest.approx(-0.3, abs=1e-9)
+    shuffled = list(reversed(range(len(arrivals))))
+    again = dac.capture_summary([arrivals[i] for i in shuffled], [counted[i] for i in shuffled],
+                                [followed[i] for i in shuffled])
+    assert again == summary
+
+
+def test_capture_isolated_miss_is_counted():
+    arrivals = sweep(-0.5, 1.0, 0.05)
+    counted = [a <= 0.4 for a in arrivals]
+    followed = [a <= 0.6 and a != 0.2 for a in arrivals]
+    assert dac.capture_summary(arrivals, counted, followed)["mismatches"] == 1
+
+
+def test_capture_band_not_covering_the_change_fails():
+    arrivals = sweep(-0.5, 1.0, 0.05)
+    with pytest.raises(dac.MeasurementError):
+        dac.capture_summary(arrivals, [True] * len(arrivals), [a <= 0.4 for a in arrivals])
+    with pytest.raises(dac.MeasurementError):
+        dac.capture_summary(arrivals, [a <= 0.1 for a in arrivals], [False] * len(arrivals))
+
+
+def test_capture_missing_or_unequal_input_fails():
+    with pytest.raises(dac.MeasurementError):
+        dac.capture_summary([], [], [])
+    with pytest.raises(dac.MeasurementError):
+        dac.capture_summary([0.0, 1.0], [True], [True, False])
+
+
+def test_last_change():
+    arrivals = sweep(-0.5, 1.0, 0.1)
+    assert dac.last_change(arrivals, [a <= 0.2 for a in arrivals]) == pytest.approx(0.25)
+    with pytest.raises(dac.MeasurementError):
+        dac.last_change(arrivals, [True] * len(arrivals))
+    with pytest.raises(dac.MeasurementError):
+        dac.last_change(arrivals, [False] * len(arrivals))

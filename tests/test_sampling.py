@@ -1,0 +1,214 @@
+# ---------------------------------------------------------------------------
+# tests/test_sampling.py   tests of the sampling measurements
+# ---------------------------------------------------------------------------
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from sicora import sampling
+from sicora.spice import read_wrdata
+
+CASES = Path(__file__).resolve().parent / "cases"
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def tone(count, cycles, amplitude=1.0, phase=0.3):
+    return [amplitude * math.sin(2 * math.pi * cycles * n / count + phase) for n in range(count)]
+
+
+# ---------------------------------------------------------------- rail start-up
+def test_settle_time_of_an_exponential_rail():
+    times, (rail,) = sampling.columns(read_wrdata(CASES / "sampling_rail.dat"), 1)
+    expected = 100e-9 * math.log(2.2 / (2.2 - 2.04))
+    assert sampling.settle_time(times, rail, 2.04, 0.0) == pytest.approx(expected, rel=2e-3)
+    assert sampling.settle_time(times, rail, 2.04, 50e-9) == pytest.approx(expected - 50e-9, rel=3e-3)
+
+
+def test_settle_time_takes_the_last_dip():
+    times = [i * 1e-9 for i in range(100)]
+    rail = [2.1 if 20 <= i < 40 or i >= 60 else 1.5 for i in range(100)]
+    assert sampling.settle_time(times, rail, 2.0, 0.0) == pytest.approx(59.833e-9, rel=1e-3)
+
+
+def test_settle_time_fails_when_the_rail_ends_low():
+    times = [i * 1e-9 for i in range(100)]
+    rail = [2.1 if i < 90 else 1.9 for i in range(100)]
+    with pytest.raises(sampling.MeasurementError):
+        sampling.settle_time(times, rail, 2.0, 0.0)
+
+
+def test_settle_time_fails_on_nan():
+    times = [i * 1e-9 for i in range(10)]
+    rail = [2.1] * 5 + [math.nan] + [2.1] * 4
+    with pytest.raises(sampling.MeasurementError):
+        sampling.settle_time(times, rail, 2.0, 0.0)
+
+
+def test_garbled_rail_file_fails():
+    with pytest.raises(sampling.MeasurementError):
+        sampling.columns(read_wrdata(CASES / "sampling_rail_garbled.dat"), 1)
+
+
+def test_ripple_and_mean_of_a_sine():
+    times = [i * 1e-10 for i in range(1001)]
+    rail = [2.0 + 0.02 * math.sin(2 * math.pi * t / 10e-9) for t in times]
+    assert sampling.ripple(times, rail, 0.0, 100e-9) == pytest.approx(0.04, rel=1e-3)
+    assert sampling.mean(times, rail, 0.0, 100e-9) == pytest.approx(2.0, abs=1e-6)
+
+
+def test_ripple_window_without_points_fails():
+    with pytest.raises(sampling.MeasurementError):
+        sampling.ripple([0.0, 1.0], [1.0, 1.0], 2.0, 3.0)
+
+
+# ---------------------------------------------------------------- spectrum
+def test_sfdr_of_a_third_harmonic():
+    main = tone(128, 13)
+    third = tone(128, 39, amplitude=10 ** (-70 / 20), phase=1.1)
+    assert sampling.sfdr_db([a + b for a, b in zip(main, third)], 13) == pytest.approx(70.0, abs=0.01)
+
+
+def test_sfdr_picks_the_larger_of_two_spurs_in_both_orders():
+    main = tone(128, 13)
+    for low, high in ((26, 39), (39, 26)):
+        spurs = [a + b for a, b in zip(tone(128, low, 10 ** (-80 / 20)), tone(128, high, 10 ** (-60 / 20)))]
+        assert sampling.sfdr_db([a + b for a, b in zip(main, spurs)], 13) == pytest.approx(60.0, abs=0.01)
+
+
+def test_sfdr_of_a_spur_at_nyquist():
+    main = tone(128, 13)
+    spur = [10 ** (-60 / 20) * (-1) ** n for n in range(128)]
+    assert sampling.sfdr_db([a + b for a, b in zip(main, spur)], 13) == pytest.approx(57.0, abs=0.02)
+
+
+def test_sfdr_ignores_offset():
+    samples = [0.45 + s for s in tone(128, 13, phase=0.0)]
+    third = tone(128, 39, amplitude=1e-3)
+    assert sampling.sfdr_db([a + b for a, b in zip(samples, third)], 13) == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("samples, cycles", [
+    (tone(8, 1), 1),
+    (tone(128, 16), 16),
+    (tone(128, 13)[:127] + [math.nan], 13),
+    ([0.0] * 128, 13),
+])
+def test_sfdr_refuses_bad_records(samples, cycles):
+    with pytest.raises(sampling.MeasurementError):
+        sampling.sfdr_db(samples, cycles)
+
+
+# ---------------------------------------------------------------- waveforms
+def test_value_at_interpolates_and_refuses_outside():
+    assert sampling.value_at([0.0, 1.0, 2.0], [0.0, 1.0, 4.0], 1.5) == pytest.approx(2.5)
+    with pytest.raises(sampling.MeasurementError):
+        sampling.value_at([0.0, 1.0], [0.0, 1.0], 1.5)
+
+
+def test_pwl_ramps_and_edges():
+    text = sampling.pwl([(0.0, 1.2), (10e-9, 0.0)], ramp=1e-9)
+    assert text == "pwl(0 0 1.0000e-09 1.2 1.000000e-08 1.2 1.010000e-08 0)"
+    assert sampling.pwl([(0.0, 0.0), (5e-9, 0.0)]) == "pwl(0 0)"
+
+
+def test_track_ends_at_the_sampling_instant():
+    points = sampling.track_points(5e-9, 1, 1.2)
+    assert points[1] == (5e-9 + sampling.BIT_PERIOD / 2, 0.0)
+    assert points[2] == pytest.approx((5e-9 + 9 * sampling.BIT_PERIOD, 1.2))
+
+
+# ---------------------------------------------------------------- device stress
+def walker_case():
+    return (CASES / "sampling_hierarchy.spice").read_text()
+
+
+def test_lv_devices_follow_the_hierarchy():
+    devices = sampling.lv_devices(walker_case(), "xtop vin vout enable vb vdd 0 outer\n")
+    assert [d[0] for d in devices] == ["xtop.xa.xmn", "xtop.xa.xmp", "xtop.xb.xmn", "xtop.xb.xmp", "xtop.xms"]
+    assert devices[0] == ("xtop.xa.xmn", "sg13_lv_nmos", "vin", "enable", "xtop.xa.mid")
+    assert devices[2][2] == "xtop.x"
+    assert devices[4] == ("xtop.xms", "sg13_lv_nmos", "vout", "enable", "vin")
+
+
+def test_lv_devices_refuse_a_short_port_list():
+    with pytest.raises(sampling.MeasurementError):
+        sampling.lv_devices((CASES / "sampling_ports_garbled.spice").read_text(), "xtop a b c vdd 0 outer\n")
+
+
+def test_lv_devices_refuse_an_empty_selection():
+    with pytest.raises(sampling.MeasurementError):
+        sampling.lv_devices(walker_case(), "xtop a b c d vdd 0 missing\n")
+
+
+def test_stress_pairs_are_distinct():
+    devices = [("m1", "sg13_lv_nmos", "a", "g", "b"), ("m2", "sg13_lv_nmos", "b", "g", "a"),
+               ("m3", "sg13_lv_nmos", "g", "g", "0")]
+    assert sampling.stress_pairs(devices) == [("b", "g"), ("a", "g"), ("a", "b"), ("0", "g")]
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.7), (1.7, 1.2)])
+def test_worst_stress_in_both_orders(first, second):
+    devices = [("m1", "sg13_lv_nmos", "d1", "g", "0"), ("m2", "sg13_lv_pmos", "d2", "g", "vdd")]
+    values = {("0", "g"): 0.5, ("d1", "g"): 0.3, ("0", "d1"): first,
+              ("g", "vdd"): 0.4, ("d2", "g"): second, ("d2", "vdd"): 0.1}
+    volts, path, terminals = sampling.worst_stress(devices, values)
+    assert volts == max(first, second)
+    assert (path, terminals) == (("m1", "ds") if first > second else ("m2", "gd"))
+
+
+def test_worst_stress_refuses_a_missing_or_nan_pair():
+    devices = [("m1", "sg13_lv_nmos", "d", "g", "s")]
+    with pytest.raises(sampling.MeasurementError):
+        sampling.worst_stress(devices, {("g", "s"): 0.5, ("d", "g"): 0.5})
+    with pytest.raises(sampling.MeasurementError):
+        sampling.worst_stress(devices, {("g", "s"): 0.5, ("d", "g"): math.nan, ("d", "s"): 0.2})
+
+
+# ---------------------------------------------------------------- benches
+def test_sfdr_bench_reads_track_error_and_samples():
+    sfdr = bench("sfdr")
+    base, period = sfdr.frame_base, sampling.BIT_PERIOD
+    times = sorted({base(frame) + offset for frame in range(sfdr.LEAD + sfdr.SAMPLES)
+                    for offset in (0.0, period / 2, period, 2 * period)})
+    held = {}
+    for index in range(sfdr.SAMPLES):
+        held[base(sfdr.LEAD + index)] = 0.8 * math.sin(2 * math.pi * 13 * index / 128)
+    topp, topn, vinp, vinn = [], [], [], []
+    for time in times:
+        frame_start = max(b for b in held if b <= time) if time >= base(sfdr.LEAD) else None
+        value = held[frame_start] if frame_start is not None else 0.9 - 0.7e-3
+        topp.append(0.45 + value / 2)
+        topn.append(0.45 - value / 2)
+        vinp.append(0.9)
+        vinn.append(0.0)
+    error, samples = sfdr.measure(times, (topp, topn, vinp, vinn))
+    assert error == pytest.approx(0.7e-3 / (1.8 / 512), rel=1e-6)
+    assert samples[13] == pytest.approx(0.8 * math.sin(2 * math.pi * 169 / 128), abs=1e-12)
+
+
+def test_sfdr_bench_refuses_a_step_that_is_not_full_scale():
+    sfdr = bench("sfdr")
+    times = [0.0, sfdr.frame_base(sfdr.LEAD + sfdr.SAMPLES)]
+    flat = [0.45, 0.45]
+    with pytest.raises(sampling.MeasurementError):
+        sfdr.measure(times, (flat, flat, flat, flat))
+
+
+def test_stress_bench_decides_towards_zero():
+    stress = bench("stress")
+    inputs = stress.input_points(+1)
+    decisions = stress.decision_points(1.2)
+    for frame in range(stress.FRAMES):
+        instant = stress.frame_base(frame) + sampling.BIT_PERIOD / 2
+        sample = [level for time, level in inputs if time <= instant][-1]
+        up = [level for time, level in decisions if time <= instant][-1]
+        assert (sample > 0) == (up > 0)
