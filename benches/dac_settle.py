@@ -3,6 +3,7 @@
 # benches/dac_settle.py   DAC array settling, switch timing and power
 # ---------------------------------------------------------------------------
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -251,7 +252,10 @@ def main():
         return 1
 
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        if math.isfinite(value):
+            print(f"{name} = {value:.4g}")
+        else:
+            print(f"* {name}: not settled within the frame")
     print(f"# shortest hand-over at driver {worst_gap[1]}, {worst_gap[2]:.3f} ns", file=sys.stderr)
     return 0
 

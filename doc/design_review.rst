@@ -34,14 +34,15 @@ the first circuit was drawn. The last column names the run that now covers it.
      - serious
      - PMOS pairs, with the top-plate common mode lowered to about 0.34 V by
        a shift group that tracks at vref and moves to vcm after sampling.
-     - decision at slow, -20 and 85 C; stress
+     - decision at slow, -20 and 85 C; stress at fast
    * - 3
      - The low half-cycle could not hold flop delay, buffers, shifter,
        break-before-make and settling, so the MSB was still 0.7 to 1 LSB off.
      - serious
      - Held decisions move the DAC directly through the enabled driver; the
        logic only enables steps and reads.
-     - convert at the slow corner; decision
+     - convert at every corner; dac_settle at slow (own rows dac_settling
+       and dac_move)
    * - 4
      - Read and latch reset on the same falling edge, so at fast, 1.32 V every
        conversion ended at comparison 1.
@@ -90,7 +91,8 @@ the first circuit was drawn. The last column names the run that now covers it.
 ----------------------------
 
 A second reading of the plan and the specification raised four more cases.
-Nothing was simulated for them when they were raised.
+Nothing was simulated for them when they were raised. Each was then checked
+with the shortest run that shows it, listed in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -108,23 +110,28 @@ Nothing was simulated for them when they were raised.
      - serious
      - Each step enable passes a kit delay cell, so it stays high after the
        read edge, and the driver's latch keeps the first decision.
-     - a residue sweep through the band at slow is still open
+     - capture at slow sweeps the decision's arrival through the read edge
+       in 10 ps steps (own row capture, no miss allowed)
    * - 12
      - An undecided latch ends the conversion, so the real window is wider
        than the two thresholds and the model would report too much SNDR.
      - serious
      - The window is measured from the decisions held at the read edge, an
        undecided latch counting as inside; the model is to take both edges.
-     - window; model (not built)
+     - window and decision; the model is not built yet and its pending
+       row carries the rule
    * - 13
      - valid marked false codes while the boost pump was still charging.
      - serious
      - valid stays low for the first five frames after reset.
-     - convert starts from a discharged pump and judges the first strobed code
+     - convert starts from a discharged pump with reset released at the
+       first clock edges (own row startup_valid); the first strobed code is
+       a fit conversion
    * - 14
      - A ramp driven through 50 ohm restores the top plates within 0.13 ns,
        hiding kickback from the first latch to decide.
      - serious
      - The window and decision benches sample onto the array through the
        switches and open them before each evaluation.
-     - window; decision
+     - window and decision, both sampling through the bootstrap switches
+       onto the array

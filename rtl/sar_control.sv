@@ -61,33 +61,40 @@ module sar_control #(
     // Comparison k evaluates in the high phase of cycle k and is read on its
     // falling edge; cmp_en and the step select change only on falling edges, so
     // the gated clocks built from them cannot glitch.
+    // Each decision is kept as one bit of above or below (bit 8 - k for
+    // comparison k) and summed only into the output register. The latch outputs
+    // pulse in every cycle, and feeding them to an adder cost about 60 uW at tt.
     logic       running;
-    logic [8:0] level;
+    logic [7:0] above;
+    logic [7:0] below;
     logic [3:0] used;
     logic [7:1] step_select;
     logic       last_compare;
-    logic [8:0] weight;
+    logic [2:0] position;
 
     assign last_compare = (cycle == 4'd8);
-    assign weight       = (cycle == 4'd8) ? 9'd1 : (9'd1 << (4'd8 - cycle));
+    assign position     = 3'(4'd8 - cycle);
 
     always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) begin
             running     <= 1'b0;
             cmp_en      <= 1'b0;
             step_select <= '0;
-            level       <= MID_CODE;
+            above       <= '0;
+            below       <= '0;
             used        <= 4'd0;
         end else if (cycle == 4'd0) begin
             running     <= 1'b1;
             cmp_en      <= 1'b1;
             step_select <= 7'b0000001;
-            level       <= MID_CODE;
+            above       <= '0;
+            below       <= '0;
             used        <= 4'd0;
         end else if (running && cycle <= 4'd8) begin
             used <= cycle;
             if (up ^ dn) begin
-                level       <= up ? level + weight : level - weight;
+                above[position] <= up;
+                below[position] <= dn;
                 running     <= ~last_compare;
                 cmp_en      <= ~last_compare;
                 step_select <= step_select << 1;
@@ -118,7 +125,7 @@ module sar_control #(
             valid       <= 1'b0;
             frames_seen <= 3'd0;
         end else if (cycle == 4'd8) begin
-            code        <= level;
+            code        <= MID_CODE + {1'b0, above} - {1'b0, below};
             steps       <= used;
             valid       <= warm;
             frames_seen <= warm ? frames_seen : frames_seen + 3'd1;

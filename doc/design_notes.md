@@ -26,11 +26,21 @@ take the kit flop's clock-to-output delay, measured at the run's corner by
 sicora/cells.py (sg13g2_dfrbpq_1 into sg13g2_buf_1: 178/171 ps rise/fall at tt,
 344/330 ps at slow, 127/126 ps at fast).
 
-**Logic power above its budget.** A power run with ideal stand-ins for the
-analog blocks and the synthesized logic as kit transistors (228 cells, 45
-flops) gave about 273 uW for the logic and its interface cells alone, against
-180 uW budgeted. The flops clock at 120 MHz in every cycle. Clock gating of the
-code and level registers outside their active cycles is the planned fix.
+**Logic power above its budget.** In the power bench at tt the synthesized
+logic drew 250 uW from its own supply and its clock buffers another 38 uW,
+against 180 uW budgeted for both (run with a 0 V sense source on each block's
+supply). Two changes were made:
+
+| Change | Result |
+|---|---|
+| the 14 output registers clocked through the kit's sg13g2_lgcp_1, inserted by Yosys `clockgate` | power bench 425.8 to 417.8 uW |
+| decisions kept as one bit each and summed only into the output register, in place of an adder that followed the latch outputs | logic alone with a decision pulse every cycle, 236.7 to 194.7 uW |
+
+The second figure comes from the logic netlist alone at tt with an ideal
+clock, one "above" pulse a cycle and no output loads. The latch outputs pulse
+in every cycle of a conversion, and each pulse used to ripple through the
+level adder. sg13g2_lgcp_1 carries dont_use in the kit's Liberty, so the flow
+must allow it.
 
 ## 2 Netlists
 
@@ -58,3 +68,86 @@ option sets were tried on the first 830 ns of the same deck, one thread each:
 | maximum step 1 ns | 516 s | slower than the defaults |
 
 The defaults stay, and the convert bench is allowed 45 minutes a corner.
+
+## 4 DAC driver
+
+**Decision to plate took 1.28 ns at slow.** In the first driver the vcm switch
+was turned off through its HV level shifter, whose pull-downs see only vdd on
+their gates. While a step is enabled, the shifter now releases the vcm gate and
+an HV NMOS (MGMN) with its source on the mon node pulls it down, so a decision
+only has to pull mon to ground. A direct HV NMOS gated at vdd (0.69 ns) and an
+HV inverter sensing the gate (1.4 ns at slow) were tried first and were too
+slow. The delay is now 0.65 ns at slow in a one-driver deck and 0.69 ns in
+dac_settle at slow, still above the 0.5 ns budget (own row dac_move, pending).
+
+**Shift group late at slow.** After sampling, the vcm gate of the shift group
+stayed at its enabled level for about 2 ns at slow, so the group stayed near
+vref. The shifter's cross PMOS was widened from 0.5 to 1.0 um and MG1N from 0.5
+to 2.0 um, which took the common-mode error at the first comparison from 5.6 to
+3.4 mV (dac_settle at slow). The differential residue is not affected, but the
+common mode still settles later than the first comparison.
+
+**Operating points of the DAC decks.** With trk starting low the top plates
+floated and the operating point failed, so every deck starts in track. At slow
+the pump rail preset by `.ic` gave no operating point either (trouble in the
+pump's isolation-well diode, `uic` also failed), so dac_settle and capture ramp
+the supplies from zero and let the pump start itself.
+
+**Shift settling read wrong at tt.** The gate drop of an enabled step moves the
+top-plate common mode by about 1.25 mV while the step is enabled, and that fell
+inside the window used for the final value. The figure is now taken on the
+common mode, with the final value late in frame 0.
+
+## 5 Level detector benches
+
+**Operating point failed with trk low.** With the switches open at t = 0 the
+top plates float and the boot capacitors are empty. The window and decision
+decks start in track with the boot-capacitor nodes and the pump rail preset.
+
+**Repeated levels sampled up to 1 mV apart at slow, -20 C.** Frames of two and
+three cycles left the bootstrap switch too little boost and recharge time, and
+the top-plate common mode crept from 0.324 to 0.342 V. Frames of five cycles
+(three of them tracking) bring repeated levels within 3 uV.
+
+**Window 7.17 mV at fast, 85 C.** The threshold shift from the load-capacitor
+skew scales with I/gm, so the first skew, placed on the pair side alone, grew at
+fast and hot. The pair-side capacitor is now 1.14 x 1.40 um with a larger
+output-side counter capacitor (1.14 x 1.422 um), which gives 3.98 mV at fast,
+85 C and 3.99 mV at tt (window bench, schematic).
+
+**Time step too small in the pump's well diode.** The fine deck of the
+threshold search stopped at reltol 1e-3 at slow, -20 C. The deck is repeated
+once at reltol 1e-4, and the repeat is decided from the log because ngspice's
+exit status does not show the failure.
+
+## 6 Boost pump and sampling switches
+
+**Pump too slow, with high ripple.** The first pump settled in 382 ns with
+94 mV of ripple and a 2.11 V rail at tt, because 0.38 pF flying capacitors fed
+an 8.1 pF reservoir while the fourteen vcm switch gates drew about 1 pC at once.
+The flying capacitors are now 2.0 pF, the clock drivers six times and the
+transfer devices four times larger, and the reservoir holds 26 pF (ten
+thick-oxide NMOS gate capacitors added). The startup bench gives 155 ns and
+38 mV at tt.
+
+**Start-up deck had no operating point.** trk, up and the inputs were at full
+level while the supplies started at 0 V, and the operating point failed in the
+pump's isolation box. Controls and inputs now ramp with the supplies.
+
+**Start-up stopped at slow.** With gear integration at reltol 1e-3 the run
+stopped with a time step too small in the isolation-well diode at 389 ns
+(slow, -20 C). The startup deck uses the trapezoidal method, and its
+maximum step is 1 ns.
+
+**A failed start-up run could pass.** The bench trusted an echoed completion
+line, which ngspice prints even after a failed transient. It now requires the
+waveform file.
+
+**Nyquist spur read 3 dB high.** The SFDR measurement counted the Nyquist bin at
+twice its power, because that bin has no mirror image. It is halved.
+
+**SFDR run time.** One SFDR run takes about 37 minutes (slow, 85 C), against
+10 minutes budgeted, because about 900 PSP devices in the fourteen drivers are
+evaluated at each of about 1800 time points a frame. Trapezoidal integration at
+reltol 1e-3 is 2.7 times faster than gear at 1e-4, with held samples within
+0.1 mV of each other.
