@@ -37,7 +37,7 @@ def deck(setup, start, stop):
     total = " + ".join(figure for _, _, figure in SUPPLIES)
     return f"""* sicora power
 {setup.header}
-{frames.sources(INPUTS + [INPUTS[-1]])}
+{frames.sources(INPUTS + [INPUTS[-1]], ramp=None)}
 {frames.converter(setup, "cells")}
 * The boost rail starts charged, so three frames give the steady power.
 .ic v(xadc.vboost)={{2 * vdd - 0.1}}

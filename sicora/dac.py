@@ -204,3 +204,19 @@ def last_change(arrivals, taken):
         raise MeasurementError("the sweep has no arrival after the last one taken")
     index = taken_at[-1]
     return (pairs[index][0] + pairs[index + 1][0]) / 2
+
+
+def supplies(vdd, ramp_ns):
+    """Deck lines: core and logic rails ramped from zero, references through 2 ohm.
+
+    The pump starts by itself from the ramp, because a preset rail leaves it with
+    no operating point at slow.
+    """
+    return [
+        f"vdd vdd 0 pwl(0 0 {ramp_ns}n {vdd})",
+        f"vlogic vddl 0 pwl(0 0 {ramp_ns}n {vdd})",
+        "vref vref_src 0 {vref}",
+        "rref vref_src vref 2",
+        "vcm vcm_src 0 {vcm}",
+        "rcm vcm_src vcm 2",
+    ]

@@ -11,6 +11,7 @@ STARTUP_FRAMES = 5         # frames whose code the logic does not strobe
 INPUT_CM = 0.45
 SOURCE_OHMS = 50
 EDGE = 100e-12
+SUPPLY_RAMP = 1e-9
 OUTPUT_BITS = [f"code{i}" for i in range(9)] + ["valid"] + [f"steps{i}" for i in range(4)]
 
 # Reset is released between rising edges 1 and 2; the synchronizer then takes
@@ -29,9 +30,11 @@ def frame_of(sampled_at):
     return round((sampled_at - frame_edge(0, 0) - PERIOD / 2) / (FRAME_CYCLES * PERIOD))
 
 
-def input_pwl(values, sign):
+def input_pwl(values, sign, ramp=None):
     """Input of each frame, changed at the start of the track phase before it."""
     points = [(0.0, INPUT_CM + sign * values[0] / 2)]
+    if ramp:
+        points = [(0.0, 0.0), (ramp, INPUT_CM + sign * values[0] / 2)]
     for frame in range(1, len(values)):
         start = frame_edge(frame - 1, 9) + 0.5e-9
         points.append((start, INPUT_CM + sign * values[frame - 1] / 2))
@@ -48,22 +51,30 @@ def cosim_models(vdd, delays):
 """
 
 
-def sources(values):
-    """Supplies, bench references through 2 ohm, clock, reset and the input pair."""
+def sources(values, ramp=SUPPLY_RAMP):
+    """Supplies, bench references through 2 ohm, clock, reset and the input pair.
+
+    With ramp set, supplies, references and inputs rise from 0 V, so the boost
+    pump starts discharged and the operating point is the trivial one.
+    """
     half = PERIOD / 2
     reset_release = edge_time(1) + half
+    if ramp:
+        levels = {name: f"pwl(0 0 {ramp:.3e} {{{name}}})" for name in ("vdd", "vref", "vcm")}
+    else:
+        levels = {name: f"{{{name}}}" for name in ("vdd", "vref", "vcm")}
     return f"""\
-vdd     vdd     0 {{vdd}}
-vrefsrc vref_s  0 {{vref}}
-vcmsrc  vcm_s   0 {{vcm}}
+vdd     vdd     0 {levels['vdd']}
+vrefsrc vref_s  0 {levels['vref']}
+vcmsrc  vcm_s   0 {levels['vcm']}
 rref    vref_s  vref 2
 rcm     vcm_s   vcm  2
 vclk    clk_s   0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.4e} {EDGE} {EDGE} {half - EDGE:.4e} {PERIOD:.6e})
 rclk    clk_s   clk {SOURCE_OHMS}
 vrst    rst_s   0 pwl(0 0 {reset_release:.4e} 0 {reset_release + EDGE:.4e} {{vdd}})
 rrst    rst_s   rst_n {SOURCE_OHMS}
-vinp    inp_s   0 pwl({input_pwl(values, +1)})
-vinn    inn_s   0 pwl({input_pwl(values, -1)})
+vinp    inp_s   0 pwl({input_pwl(values, +1, ramp)})
+vinn    inn_s   0 pwl({input_pwl(values, -1, ramp)})
 rinp    inp_s   vinp {SOURCE_OHMS}
 rinn    inn_s   vinn {SOURCE_OHMS}
 """

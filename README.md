@@ -48,7 +48,35 @@ The IP has the ports below.
 
 ## 3 Results
 
-RESULTS
+Every figure below comes from a transistor-level run of the schematics (no
+layout is drawn yet), made with `signoff sim signoff/sicora.toml BENCH --corner
+C` on the committed cells; the last column names the run. The real-number
+model, the logic bench and the logic flow are not built yet, so no figure
+comes from a model or an extracted layout. signoff/pending lists every open
+item.
+
+| Figure | Result | Limit | Run |
+|---|---|---|---|
+| good conversions of the twelve inputs | CONVERT_GOOD | 12 | convert, tt, schematic |
+| largest error after the two-point fit | CONVERT_ERR | 1.25 LSB at tt | convert, tt, schematic |
+| DAC reach | CONVERT_REACH | at least 0.87 V | convert, tt, schematic |
+| window width, no mismatch | 3.99 mV at tt, 3.98 mV at slow -20 C, 3.98 mV at fast | 2.6 to 4.6 mV | window at tt, slow -20 C and fast, schematic |
+| slowest decision, 1.75 mV beyond a threshold | 2.38 ns at -20 C, 2.06 ns at 85 C | 4.0 ns, slow | decision, slow, schematic |
+| SFDR, 1.7 Vpp at 1.015625 MHz | SFDR_DB | at least 66 dB, slow, 85 C | sfdr, slow, 85 C, schematic |
+| boost rail above 1.7 vdd after the first edge | 159 ns at tt, 213 ns at slow, 154 ns at fast | 400 ns | startup at each corner, schematic |
+| worst LV device voltage, full-scale step | 1.636 V (Vds of a capture-latch device in the MSB driver) | 1.65 V, fast | stress, fast, schematic |
+| total power at 10 MS/s | 438 uW (unmet) | 400 uW, tt | power, tt, schematic |
+| largest DAC step error at the next edge | 0.0054 LSB | 0.1 LSB, slow | dac_settle, slow, schematic |
+| decision to bottom plate | 0.69 ns (unmet) | 0.5 ns, slow | dac_settle, slow, schematic |
+| late decisions counted but not followed by the plate | 0 (the driver captures 0.85 ns later than the logic's flop) | 0, slow | capture, slow, schematic |
+
+The power splits as follows at tt (power deck with a sense source on each
+block's supply, schematic): control logic 204 uW, boost pump 101 uW, clock
+buffers 36 uW, DAC drivers 35 uW, level detector 31 uW, reference 13 uW and
+sampling switches 12 uW.
+
+The window with mismatch (row window_yield, 50 samples at slow, -20 C and
+85 C) is judged only by the full sign-off run.
 
 ## 4 Use
 
@@ -73,7 +101,26 @@ every failing item stands in signoff/pending, which CI prints.
 
 ## 5 Bench run times
 
-RUNTIMES
+Each bench was timed at one corner on one thread of this machine, with the
+schematics. The full sign-off runs these in parallel, and the window bench
+once for each of its 100 mismatch samples.
+
+| Bench | Corner | Run time |
+|---|---|---|
+| convert | tt | CONVERT_TIME |
+| power | tt | 11.7 min |
+| sfdr | slow, 85 C | SFDR_TIME |
+| window (one sample) | tt | 4.7 min |
+| decision | slow, -20 C | 6.4 min |
+| startup | tt | 2.4 min |
+| stress | fast | 2.1 min |
+| dac_settle | slow | 8.0 min |
+| capture | slow | 7.6 min |
+
+All benches exceed the architecture's budgets of 15 minutes for convert,
+10 for sfdr, 1 for a window sample and 3 for decision. About 85% of the devices
+in each whole-circuit deck are the PSP transistors of the fourteen DAC drivers,
+and every one of them is evaluated at every time step.
 
 ## 6 Files
 

@@ -67,7 +67,26 @@ option sets were tried on the first 830 ns of the same deck, one thread each:
 | `method=gear` | over 470 s | stopped, slower than the defaults |
 | maximum step 1 ns | 516 s | slower than the defaults |
 
-The defaults stay, and the convert bench is allowed 45 minutes a corner.
+The defaults stay, and the convert bench is allowed 90 minutes a corner. With
+the enlarged boost pump and the final driver the same bench took 35 minutes at
+tt and 36 minutes at fast.
+
+**Operating point failed at slow.** The whole-circuit deck found no operating
+point at slow (time step too small in the pump's isolation-well diode). The
+convert deck now ramps the supplies, references and inputs from 0 V in 1 ns
+before the first clock edge, so the operating point is trivial and the pump
+starts discharged, as after a real power-up.
+
+## 7 Whole circuit
+
+**Early termination lost at fast.** At fast (1.32 V, 85 C) the inputs at -32,
+-16, +4 and +8 LSB, whose residue is zero at one comparison, took all eight
+comparisons and gave codes one off (223, 239, 261 and 265 for 224, 240, 260
+and 264), so the largest error after the fit was 1.04 LSB against 0.09 LSB at
+tt (convert at fast and tt, schematic). Both latches decided the same way with
+no residue, although the window bench gives 3.98 mV at fast. The cause is not
+yet found; the top-plate common mode and the latch kickback during a real
+conversion differ from the window bench, and both are the first suspects.
 
 ## 4 DAC driver
 
