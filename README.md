@@ -57,18 +57,43 @@ item.
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| good conversions of the twelve inputs | CONVERT_GOOD | 12 | convert, tt, schematic |
-| largest error after the two-point fit | CONVERT_ERR | 1.25 LSB at tt | convert, tt, schematic |
-| DAC reach | CONVERT_REACH | at least 0.87 V | convert, tt, schematic |
+| good conversions of the twelve inputs | 12 at tt, slow and fast | 12 | convert at each corner, schematic |
+| largest error after the two-point fit | 0.087 LSB at tt, 0.66 LSB at slow, 1.04 LSB at fast | 1.25 LSB at tt, 1.5 LSB at every corner | convert at each corner, schematic |
+| DAC reach | 0.879 V at tt, 0.874 V at slow, 0.880 V at fast | at least 0.87 V | convert at each corner, schematic |
 | window width, no mismatch | 3.99 mV at tt, 3.98 mV at slow -20 C, 3.98 mV at fast | 2.6 to 4.6 mV | window at tt, slow -20 C and fast, schematic |
 | slowest decision, 1.75 mV beyond a threshold | 2.38 ns at -20 C, 2.06 ns at 85 C | 4.0 ns, slow | decision, slow, schematic |
-| SFDR, 1.7 Vpp at 1.015625 MHz | SFDR_DB | at least 66 dB, slow, 85 C | sfdr, slow, 85 C, schematic |
+| SFDR, 1.7 Vpp at 1.015625 MHz | 74.2 dB (track error of a full-scale step 2e-5 LSB) | at least 66 dB, slow, 85 C | sfdr, slow, 85 C, schematic |
 | boost rail above 1.7 vdd after the first edge | 159 ns at tt, 213 ns at slow, 154 ns at fast | 400 ns | startup at each corner, schematic |
 | worst LV device voltage, full-scale step | 1.636 V (Vds of a capture-latch device in the MSB driver) | 1.65 V, fast | stress, fast, schematic |
 | total power at 10 MS/s | 438 uW (unmet) | 400 uW, tt | power, tt, schematic |
 | largest DAC step error at the next edge | 0.0054 LSB | 0.1 LSB, slow | dac_settle, slow, schematic |
 | decision to bottom plate | 0.69 ns (unmet) | 0.5 ns, slow | dac_settle, slow, schematic |
 | late decisions counted but not followed by the plate | 0 (the driver captures 0.85 ns later than the logic's flop) | 0, slow | capture, slow, schematic |
+
+The twelve test inputs convert as below at tt (convert, tt, schematic). One
+input LSB is 1.8 V / 512 times the DAC attenuation, taken as 0.98 when the
+inputs were chosen. The fit of the two end groups gave a gain of 1.020 and an
+offset of -0.008 LSB.
+
+| Input (LSB) | Input (V) | Code | Comparisons |
+|---|---|---|---|
+| -247 | -0.8510 | 9 | 8 |
+| -175 | -0.6029 | 81 | 8 |
+| -101 | -0.3480 | 155 | 8 |
+| -32 | -0.1103 | 224 | 4 |
+| -16 | -0.0551 | 240 | 5 |
+| 0 | 0.0000 | 256 | 1 |
+| 4 | 0.0138 | 260 | 7 |
+| 8 | 0.0276 | 264 | 6 |
+| 37 | 0.1275 | 293 | 8 |
+| 100 | 0.3445 | 356 | 7 |
+| 101 | 0.3480 | 357 | 8 |
+| 247 | 0.8510 | 503 | 8 |
+
+At fast the same inputs all convert and the largest error is 1.04 LSB,
+(run made before the convert deck ramped its supplies from 0 V),
+because the inputs at -32, -16, 4 and 8 LSB take all eight comparisons and end
+one code off (convert, fast, schematic; see the design notes).
 
 The power splits as follows at tt (power deck with a sense source on each
 block's supply, schematic): control logic 204 uW, boost pump 101 uW, clock
@@ -107,9 +132,9 @@ once for each of its 100 mismatch samples.
 
 | Bench | Corner | Run time |
 |---|---|---|
-| convert | tt | CONVERT_TIME |
+| convert | tt | 33.7 min |
 | power | tt | 11.7 min |
-| sfdr | slow, 85 C | SFDR_TIME |
+| sfdr | slow, 85 C | 38.4 min |
 | window (one sample) | tt | 4.7 min |
 | decision | slow, -20 C | 6.4 min |
 | startup | tt | 2.4 min |
