@@ -101,7 +101,9 @@ buffers 36 uW, DAC drivers 35 uW, level detector 31 uW, reference 13 uW and
 sampling switches 12 uW.
 
 The window with mismatch (row window_yield, 50 samples at slow, -20 C and
-85 C) is judged only by the full sign-off run.
+85 C) is not met. In the first 20 samples at -20 C of a full sign-off run,
+stopped early, the widths ran from -2.7 to 11.0 mV and 16 lay inside -1.75 to
+8.75 mV, against 46 of 50 needed (window, slow, schematic with mismatch).
 
 ## 4 Use
 
