@@ -91,7 +91,6 @@ offset of -0.008 LSB.
 | 247 | 0.8510 | 503 | 8 |
 
 At fast the same inputs all convert and the largest error is 1.04 LSB,
-(run made before the convert deck ramped its supplies from 0 V),
 because the inputs at -32, -16, 4 and 8 LSB take all eight comparisons and end
 one code off (convert, fast, schematic; see the design notes).
 
