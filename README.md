@@ -100,9 +100,10 @@ buffers 36 uW, DAC drivers 35 uW, level detector 31 uW, reference 13 uW and
 sampling switches 12 uW.
 
 The window with mismatch (row window_yield, 50 samples at slow, -20 C and
-85 C) is not met. In the first 20 samples at -20 C of a full sign-off run,
-stopped early, the widths ran from -2.7 to 11.0 mV and 16 lay inside -1.75 to
-8.75 mV, against 46 of 50 needed (window, slow, schematic with mismatch).
+85 C) is not met. In the full sign-off run 44 of 50 samples at -20 C and 40 of
+50 at 85 C lay inside -1.75 to 8.75 mV, against 46 needed, with a spread of
+3.4 and 3.9 mV (standard deviation) about a mean width of 4.1 mV (window, slow,
+schematic with mismatch).
 
 ## 4 Use
 

@@ -171,12 +171,13 @@ evaluated at each of about 1800 time points a frame. Trapezoidal integration at
 reltol 1e-3 is 2.7 times faster than gear at 1e-4, with held samples within
 0.1 mV of each other.
 
-**Window spread with mismatch.** In the first 20 mismatch samples at slow,
--20 C (window bench in a full sign-off run, stopped early, schematic) the
-signed width ran from -2.7 to 11.0 mV and only 16 samples lay inside -1.75 to
-8.75 mV. That spread points to an offset sigma near 2.5 mV for each latch,
-against the 1.5 mV that the input pairs were sized for, so other mismatch (the
-load-capacitor split, the cross-coupled pairs and the kickback onto the
-floating plates) must be adding to the pairs' own. One sample had a threshold
-beyond the +8 mV end of the coarse ramp, and the bench then gave no figure for
-it. The cause of the spread is not yet analysed.
+**Window spread with mismatch.** In the full sign-off run (window bench at
+slow, 50 mismatch samples at each temperature, schematic) 44 of 50 samples at
+-20 C and 40 of 50 at 85 C lay inside -1.75 to 8.75 mV. The signed width had a
+mean of 4.1 mV and a standard deviation of 3.4 and 3.9 mV, which points to an
+offset sigma near 2.5 mV for each latch against the 1.5 mV that the input pairs
+were sized for. Other mismatch (the load-capacitor split, the cross-coupled
+pairs and the kickback onto the floating plates) must be adding to the pairs'
+own. Three samples had a threshold beyond the 8 mV ends of the coarse ramp, and
+the bench then gave no figure for them. The cause of the spread is not yet
+analysed.
