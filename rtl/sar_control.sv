@@ -12,15 +12,15 @@ module sar_control #(
     input  logic       dn,
     output logic       trk,
     output logic       cmp_en,
-    output logic [7:1] en,
+    output logic [7:1] select,
     output logic [8:0] code,
     output logic       valid,
     output logic [3:0] steps
 );
 
     localparam logic [3:0] LAST_CYCLE   = 4'd11;
-    localparam logic [3:0] OUTPUT_CYCLE = 4'd9;
-    localparam logic [8:0] MID_CODE     = 9'd256;
+    localparam logic [3:0] RESET_PHASE  = 4'd8;
+    localparam logic [3:0] OUTPUT_PHASE = 4'd8;
 
     // ------------------------------------------------------------ reset release
     logic [1:0] reset_sync;
@@ -32,15 +32,24 @@ module sar_control #(
 
     assign reset_n = reset_sync[1];
 
-    // ------------------------------------------------------------ cycle counter
-    // Reset parks the counter in the track phase, so the first frame samples a
-    // settled input.
+    // ------------------------------------------------------------ falling-edge clock
+    // Every falling-edge register shares this one inverter.
+    logic clk_n;
+
+    assign clk_n = ~clk;
+
+    // ------------------------------------------------------------ frame phase
+    // phase is the cycle whose falling edge was passed last, so rising-edge
+    // registers see the number of the cycle that is ending. Reset parks it so
+    // that the first falling edge after release is that of cycle 9.
+    logic [3:0] phase;
     logic [3:0] cycle;
 
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n)                 cycle <= OUTPUT_CYCLE;
-        else if (cycle == LAST_CYCLE) cycle <= 4'd0;
-        else                          cycle <= cycle + 4'd1;
+    assign cycle = (phase == LAST_CYCLE) ? 4'd0 : phase + 4'd1;
+
+    always_ff @(posedge clk_n or negedge reset_n)
+        if (!reset_n) phase <= RESET_PHASE;
+        else          phase <= cycle;
 
     // ------------------------------------------------------------ track window
     // trk rises on the rising edge of cycle 9 and falls on the falling edge of cycle 0.
@@ -49,88 +58,102 @@ module sar_control #(
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) track_rise <= 1'b1;
-        else          track_rise <= (cycle >= 4'd8);
+        else          track_rise <= (phase >= 4'd8);
 
-    always_ff @(negedge clk or negedge reset_n)
+    always_ff @(posedge clk_n or negedge reset_n)
         if (!reset_n) sampled <= 1'b0;
         else          sampled <= (cycle == 4'd0);
 
     assign trk = track_rise & ~sampled;
 
     // ------------------------------------------------------------ decision read
-    // Comparison k evaluates in the high phase of cycle k and is read on its
-    // falling edge; cmp_en and the step select change only on falling edges, so
-    // the gated clocks built from them cannot glitch.
-    // Each decision is kept as one bit of above or below (bit 8 - k for
-    // comparison k) and summed only into the output register. The latch outputs
-    // pulse in every cycle, and feeding them to an adder cost about 60 uW at tt.
+    // Comparison k is read on the falling edge of cycle k into its own pair of
+    // registers, clocked only then. A step counts as decided when exactly one
+    // of up and dn is high and every earlier step was decided.
+    logic [8:1] slot;
+    logic [8:1] slot_clk;
+    logic [8:1] above;
+    logic [8:1] below;
+    logic [8:0] decided;
     logic       running;
-    logic [7:0] above;
-    logic [7:0] below;
-    logic [3:0] used;
-    logic [7:1] step_select;
-    logic       last_compare;
-    logic [2:0] position;
 
-    assign last_compare = (cycle == 4'd8);
-    assign position     = 3'(4'd8 - cycle);
+    assign decided[0] = 1'b1;
+    assign decided[8:1] = above | below;
 
-    always_ff @(negedge clk or negedge reset_n)
-        if (!reset_n) begin
-            running     <= 1'b0;
-            cmp_en      <= 1'b0;
-            step_select <= '0;
-            above       <= '0;
-            below       <= '0;
-            used        <= 4'd0;
-        end else if (cycle == 4'd0) begin
-            running     <= 1'b1;
-            cmp_en      <= 1'b1;
-            step_select <= 7'b0000001;
-            above       <= '0;
-            below       <= '0;
-            used        <= 4'd0;
-        end else if (running && cycle <= 4'd8) begin
-            used <= cycle;
-            if (up ^ dn) begin
-                above[position] <= up;
-                below[position] <= dn;
-                running     <= ~last_compare;
-                cmp_en      <= ~last_compare;
-                step_select <= step_select << 1;
+    always_comb begin
+        running = 1'b0;
+        for (int k = 0; k < 8; k++)
+            if (phase == 4'(k)) running = decided[k];
+    end
+
+    for (genvar k = 1; k <= 8; k++) begin : read
+        logic above_bit;
+        logic below_bit;
+
+        assign slot[k] = (phase == 4'(k - 1));
+
+        slot_clock gate (.clk(clk), .slot(slot[k]), .gated(slot_clk[k]));
+
+        always_ff @(posedge slot_clk[k] or negedge reset_n)
+            if (!reset_n) begin
+                above_bit <= 1'b0;
+                below_bit <= 1'b0;
             end else begin
-                running     <= 1'b0;
-                cmp_en      <= 1'b0;
-                step_select <= '0;
+                above_bit <= running & up & ~dn;
+                below_bit <= running & dn & ~up;
             end
-        end else begin
-            running     <= 1'b0;
-            cmp_en      <= 1'b0;
-            step_select <= '0;
-        end
 
-    assign en = step_select & {7{clk}};
+        assign above[k] = above_bit;
+        assign below[k] = below_bit;
+    end
+
+    // ------------------------------------------------------------ step enables
+    // The top level gates each select with clk and the arming latch, so the
+    // select may settle at any time while clk is low.
+    assign cmp_en = running;
+    assign select = slot[7:1] & {7{running}};
+
+    // ------------------------------------------------------------ code
+    // Decided bits are followed by the trial bit of the first undecided step,
+    // which gives 256 + sum d 2^(8-k), plus d for an eighth decision.
+    logic [8:0] level;
+    logic [3:0] used;
+
+    always_comb begin
+        for (int j = 1; j <= 8; j++)
+            level[j] = above[9 - j] | (decided[8 - j] & ~decided[9 - j]);
+        level[0] = decided[8];
+    end
+
+    always_comb begin
+        used = 4'd8;
+        for (int k = 8; k >= 1; k--)
+            if (!decided[k]) used = 4'(k);
+    end
 
     // ------------------------------------------------------------ output registers
     // valid stays low for the first frames after reset, while the boost pump charges.
+    logic       output_clk;
     logic [2:0] frames_seen;
     logic       warm;
 
     assign warm = (frames_seen == STARTUP_FRAMES[2:0]);
 
-    always_ff @(posedge clk or negedge reset_n)
+    clock_gate output_gate (.clk(clk), .enable(phase == OUTPUT_PHASE), .gated(output_clk));
+
+    always_ff @(posedge output_clk or negedge reset_n)
         if (!reset_n) begin
-            code        <= MID_CODE;
+            code        <= 9'd256;
             steps       <= 4'd0;
-            valid       <= 1'b0;
             frames_seen <= 3'd0;
-        end else if (cycle == 4'd8) begin
-            code        <= MID_CODE + {1'b0, above} - {1'b0, below};
-            steps       <= used;
-            valid       <= warm;
-            frames_seen <= warm ? frames_seen : frames_seen + 3'd1;
         end else begin
-            valid <= 1'b0;
+            code        <= level;
+            steps       <= used;
+            frames_seen <= warm ? frames_seen : frames_seen + 3'd1;
         end
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) valid <= 1'b0;
+        else          valid <= (phase == OUTPUT_PHASE) & warm;
 
 endmodule

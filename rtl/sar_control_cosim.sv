@@ -12,7 +12,7 @@ module sar_control_cosim (
 
     logic       trk;
     logic       cmp_en;
-    logic [7:1] en;
+    logic [7:1] select;
     logic [8:0] code;
     logic       valid;
     logic [3:0] steps;
@@ -24,12 +24,12 @@ module sar_control_cosim (
         .dn     (din[3]),
         .trk    (trk),
         .cmp_en (cmp_en),
-        .en     (en),
+        .select (select),
         .code   (code),
         .valid  (valid),
         .steps  (steps)
     );
 
-    assign dout = {steps, valid, code, en, cmp_en, trk};
+    assign dout = {steps, valid, code, select, cmp_en, trk};
 
 endmodule

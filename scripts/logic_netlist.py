@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 KIT_SPICE = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-PORTS = (["clk", "rst_n", "up", "dn", "trk", "cmp_en"] + [f"en{i}" for i in range(1, 8)]
+PORTS = (["clk", "rst_n", "up", "dn", "trk", "cmp_en"] + [f"select{i}" for i in range(1, 8)]
          + [f"code{i}" for i in range(9)] + ["valid"] + [f"steps{i}" for i in range(4)])
 
 
@@ -21,7 +21,10 @@ def kit_ports():
 
 
 def net(text):
-    text = text.strip().lstrip("\\").strip()
+    text = text.strip()
+    if text.startswith("\\"):
+        # escaped names of generate blocks, such as \read[1].gate.slot
+        return "n_" + re.sub(r"\W", "_", text[1:].strip())
     match = re.fullmatch(r"([A-Za-z_]\w*)\[(\d+)\]", text)
     if match:
         return f"{match.group(1)}{match.group(2)}"
