@@ -103,6 +103,28 @@ def threshold_down(levels, flags):
     return (low + high) / 2, low, high
 
 
+def beyond(levels, flags, rising):
+    """+1 where a threshold lies above the ramp, -1 below it, 0 where the ramp brackets it.
+
+    rising: the flag turns on above its threshold (ua); otherwise below it (db).
+    """
+    levels, flags = _sorted(levels, flags)
+    off = [k for k, flag in enumerate(flags) if not flag]
+    if rising:
+        if not off:
+            return -1
+        return +1 if off[-1] == len(flags) - 1 else 0
+    if not off:
+        return +1
+    return -1 if off[0] == 0 else 0
+
+
+def sides_beyond(levels, above_a, below_b):
+    """Ends of the ramp past which a threshold of latch A or B lies, each side once."""
+    sides = {beyond(levels, above_a, True), beyond(levels, below_b, False)} - {0}
+    return sorted(sides)
+
+
 def window(levels, above_a, below_b):
     """Thresholds of latch A (from ua) and latch B (from db), and the signed width A - B."""
     thr_a = threshold_up(levels, above_a)

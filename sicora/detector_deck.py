@@ -18,9 +18,11 @@ LOGIC_DELAY = 0.4e-9         # logic outputs after their clock edge
 MAX_STEP    = 0.25e-9
 RELTOL      = (1e-3, 1e-4)   # first try, then the retry after a stalled time step
 SAMPLE_LEAD = 50e-12         # top plates read this long before the evaluating edge
+EXTENSION_STEPS = 8          # coarse steps added beyond an end of the ramp, at most once a side
 
 # ----------------------------------------------------------------- levels
 INPUT_CM    = 0.45
+SHIFT_STEP  = 2              # the shift group tracks at vref and moves after sampling
 SOURCE_OHMS = 50
 OBSERVED    = ("clk", "topp", "topn", "ua", "da", "ub", "db")
 
@@ -92,28 +94,34 @@ def staircase(levels):
 
 
 # ----------------------------------------------------------------- deck
-def deck(setup, levels, title, data_file, reltol=RELTOL[0]):
+def deck(setup, levels, title, data_file, reltol=RELTOL[0], array="cdac"):
     """Detector on its DAC, sampled through both switches; one level and one evaluation a frame.
 
     The step enables stay low, so the array holds each sample and the next track
     phase starts from the shifted level alone. The drivers still load up and dn.
+    In the held array every driver but the shift group's is reduced to the devices
+    that hold its plate, so only the shift group keeps its enable.
     """
     vdd = setup.corner["vdd"]
     count = len(levels)
     plus = [(t, INPUT_CM + v / 2) for t, v in staircase(levels)]
     minus = [(t, INPUT_CM - v / 2) for t, v in staircase(levels)]
     high = PERIOD / 2 - EDGE
+    held = array != "cdac"
     enables = []
-    for k in range(1, 8):
+    steps_used = [SHIFT_STEP] if held else range(1, 8)
+    for k in steps_used:
         enables += [f"ven{k} en{k}_l 0 0",
                     f"xen{k} en{k} en{k}_l vdd vss sg13g2_dlygate4sd3_1"]
+    enable_nodes = " ".join(f"en{k}" if k in steps_used else "vss" for k in range(1, 8))
 
     lines = [
         f"* {title}",
         setup.header,
         f".include {STDCELL_SPICE}",
         setup.netlist,
-        f".include {ROOT / 'spice' / 'cdac.spice'}",
+        *([f".include {ROOT / 'spice' / 'dac_driver_held.spice'}"] if held else []),
+        f".include {ROOT / 'spice' / (array + '.spice')}",
         "",
         "* ------------------------------------------------------------ supplies",
         "vdd     vdd      0 {vdd}",
@@ -147,7 +155,7 @@ def deck(setup, levels, title, data_file, reltol=RELTOL[0]):
         "xpump clk_core vboost vdd vss boost_pump",
         "xswitchp vinp topp trk vboost vdd vss bootstrap_switch",
         "xswitchn vinn topn trk vboost vdd vss bootstrap_switch",
-        "xdac topp topn en1 en2 en3 en4 en5 en6 en7 up dn trk vref vcm vboost vdd vss cdac",
+        f"xdac topp topn {enable_nodes} up dn trk vref vcm vboost vdd vss {array}",
         "",
         "* ------------------------------------------------------------ detector and logic inputs",
         "xdetector topp topn clk_core cmp_en up dn ua da ub db vdd vss level_detector",
@@ -187,7 +195,7 @@ class Run:
     frames: list
 
 
-def simulate(setup, levels_mv, name):
+def simulate(setup, levels_mv, name, array="cdac"):
     """One deck: sample each level, evaluate once, and read the held decisions."""
     data = f"{name}.dat"
     levels = [level * 1e-3 for level in levels_mv]
@@ -195,12 +203,12 @@ def simulate(setup, levels_mv, name):
     # The pump's isolation-well diode can stall the time step at the looser
     # tolerance, so such a run is repeated once at the tighter one.
     try:
-        figures = run(deck(setup, levels, f"level detector {name}", data), name)
+        figures = run(deck(setup, levels, f"level detector {name}", data, array=array), name)
     except SimulationError:
         if not stalled(workdir() / f"{name}.log"):
             raise
         print(f"# {name}: time step stalled, repeated at reltol={RELTOL[1]:g}", file=sys.stderr)
-        figures = run(deck(setup, levels, f"level detector {name}", data, RELTOL[1]), name)
+        figures = run(deck(setup, levels, f"level detector {name}", data, RELTOL[1], array), name)
     if figures.get("bench_done") != 1:
         raise SimulationError(f"{name}: deck did not finish")
     times, columns = detector.columns(read_wrdata(workdir() / data), len(OBSERVED))
@@ -245,16 +253,31 @@ def fine_levels(brackets, slope, offset, count):
     return levels
 
 
-def search(setup, coarse_mv, fine_count):
-    """Both thresholds: a coarse ramp, then a fine one across each bracket found."""
-    coarse = simulate(setup, coarse_mv, "coarse")
-    slope, offset = detector.line_fit(coarse.source_mv, coarse.sampled_mv)
-    first = detector.window(coarse.sampled_mv, coarse.flags["ua"], coarse.flags["db"])
-    brackets = [first["thr_a"][1:], first["thr_b"][1:]]
-    fine = simulate(setup, fine_levels(brackets, slope, offset, fine_count), "fine")
+def search(setup, coarse_mv, fine_count, array="cdac"):
+    """Both thresholds: a coarse ramp, extended where a threshold lies beyond it, then a fine one."""
+    runs = [simulate(setup, coarse_mv, "coarse", array)]
+    for side in detector.sides_beyond(runs[0].sampled_mv, runs[0].flags["ua"], runs[0].flags["db"]):
+        name = f"coarse_{'up' if side > 0 else 'down'}"
+        runs.append(simulate(setup, extension(coarse_mv, side), name, array))
+    source = [level for run in runs for level in run.source_mv]
+    sampled = [level for run in runs for level in run.sampled_mv]
+    above_a = [flag for run in runs for flag in run.flags["ua"]]
+    below_b = [flag for run in runs for flag in run.flags["db"]]
 
-    sampled = coarse.sampled_mv + fine.sampled_mv
-    result = detector.window(sampled, coarse.flags["ua"] + fine.flags["ua"],
-                             coarse.flags["db"] + fine.flags["db"])
-    result["slope"], result["offset"] = detector.line_fit(coarse.source_mv + fine.source_mv, sampled)
+    slope, offset = detector.line_fit(source, sampled)
+    first = detector.window(sampled, above_a, below_b)
+    brackets = [first["thr_a"][1:], first["thr_b"][1:]]
+    fine = simulate(setup, fine_levels(brackets, slope, offset, fine_count), "fine", array)
+
+    result = detector.window(sampled + fine.sampled_mv, above_a + fine.flags["ua"],
+                             below_b + fine.flags["db"])
+    result["slope"], result["offset"] = detector.line_fit(source + fine.source_mv,
+                                                          sampled + fine.sampled_mv)
     return result
+
+
+def extension(coarse_mv, side):
+    """Levels that carry the coarse ramp on past its end (side +1) or start (side -1)."""
+    step = (max(coarse_mv) - min(coarse_mv)) / (len(coarse_mv) - 1)
+    start = max(coarse_mv) if side > 0 else min(coarse_mv)
+    return [start + side * step * k for k in range(1, EXTENSION_STEPS + 1)]

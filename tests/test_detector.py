@@ -65,6 +65,44 @@ def test_garbled_ramp_fails(levels, flags):
         detector.threshold_up(levels, flags)
 
 
+# ----------------------------------------------------------------- ramp ends
+def test_beyond_finds_the_side_of_a_threshold_past_the_ramp():
+    assert detector.beyond(LEVELS, [False] * 5, rising=True) == +1
+    assert detector.beyond(LEVELS, [True] * 5, rising=True) == -1
+    assert detector.beyond(LEVELS, [False, False, True, True, True], rising=True) == 0
+    assert detector.beyond(LEVELS, [True] * 5, rising=False) == +1
+    assert detector.beyond(LEVELS, [False] * 5, rising=False) == -1
+    assert detector.beyond(LEVELS, [True, True, False, False, False], rising=False) == 0
+
+
+def test_beyond_reads_an_off_flag_at_the_top_as_above():
+    assert detector.beyond(LEVELS, [False, True, True, True, False], rising=True) == +1
+    assert detector.beyond(LEVELS, [False, True, True, False, False], rising=False) == -1
+
+
+def test_sides_beyond_lists_each_end_once():
+    bracketed_a = [False, False, True, True, True]
+    bracketed_b = [True, True, False, False, False]
+    assert detector.sides_beyond(LEVELS, bracketed_a, bracketed_b) == []
+    assert detector.sides_beyond(LEVELS, [False] * 5, bracketed_b) == [1]
+    assert detector.sides_beyond(LEVELS, bracketed_a, [False] * 5) == [-1]
+    assert detector.sides_beyond(LEVELS, [False] * 5, [True] * 5) == [1]
+    assert detector.sides_beyond(LEVELS, [True] * 5, [True] * 5) == [-1, 1]
+
+
+def test_sides_beyond_of_a_garbled_ramp_fails():
+    with pytest.raises(MeasurementError):
+        detector.sides_beyond(LEVELS, [False] * 4, [True] * 5)
+
+
+def test_extension_carries_the_ramp_on_at_its_step():
+    ramp = [-8.0 + 2.0 * k for k in range(9)]
+    up = detector_deck.extension(ramp, +1)
+    down = detector_deck.extension(ramp, -1)
+    assert up[:2] == pytest.approx([10.0, 12.0]) and len(up) == detector_deck.EXTENSION_STEPS
+    assert down[:2] == pytest.approx([-10.0, -12.0]) and down[-1] == pytest.approx(-24.0)
+
+
 # ----------------------------------------------------------------- window
 def test_window_width_is_a_minus_b():
     above_a = [False, False, False, True, True]

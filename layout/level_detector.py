@@ -1,0 +1,539 @@
+# ---------------------------------------------------------------------------
+# layout/level_detector.py   level detector layout from the kit's PCells
+# ---------------------------------------------------------------------------
+# Run as: klayout -zz -r layout/level_detector.py  (KLAYOUT_PATH set to the kit's klayout folder)
+import os
+import pya
+
+OUT = os.environ.get("LAYOUT_OUT", "build/layout/level_detector.gds")
+PNG = os.environ.get("LAYOUT_PNG", "")
+
+# ----------------------------------------------------------------- sizes
+PAIR_HALF   = dict(w="4u", l="0.54u", ng=2)     # half of each input device
+TAIL_HALF   = dict(w="2u", l="0.13u", ng=1)
+CROSS_P     = dict(w="4u", l="0.25u", ng=2)
+CROSS_N     = dict(w="3u", l="0.4u", ng=2)
+RESET       = dict(w="0.5u", l="0.13u", ng=1)
+LOAD_WIDTH  = 1.14
+LOAD_BASE   = 1.145      # MIM.f wants 1.30 um2, just above the 1.14 um square
+LOAD_SKEW   = 1.33
+LOAD_COUNTER = 1.29
+
+# ----------------------------------------------------------------- layers
+L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), via1=(19, 0), m2=(10, 0), via2=(29, 0),
+         m3=(30, 0), via3=(49, 0), m4=(50, 0), via4=(66, 0), m5=(67, 0), topvia1=(125, 0),
+         tm1=(126, 0), nwell=(31, 0), psd=(14, 0), m3_pin=(30, 2), m3_text=(30, 25))
+
+# ----------------------------------------------------------------- grid
+DEVICE_GAP  = 0.8
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.38
+COLUMN_PITCH = 0.6
+CHANNEL_GAP = 1.0          # row edge to the first track
+AXIS_GAP    = 6.0          # between the halves of a latch, for the crossovers
+TALLEST_P   = 6.0
+TALLEST_N   = 3.0
+LANDING_O   = 3.5          # capacitor landings and the sheet tie, from the axis
+LANDING_P   = 8.5
+LANDING_VSS = 6.0
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+layout = top = target = None
+layers, variants, pins = {}, {}, []
+pads = {"m1": 0.155, "m3": 0.19}
+
+
+def start():
+    global layout, top, target
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = target = layout.create_cell("level_detector")
+    layers.clear()
+    layers.update({name: layout.layer(*spec) for name, spec in L.items()})
+    layers.update({"m5_pin": layout.layer(67, 2), "m5_text": layout.layer(67, 25)})
+    variants.clear()
+    pins.clear()
+
+
+def box(layer, x1, y1, x2, y2):
+    target.shapes(layers[layer]).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    return variants[key]
+
+
+def place(cell, x, y):
+    target.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(nm(x), nm(y)))))
+
+
+def shapes_of(cell, layer):
+    found = []
+    for shape in cell.shapes(layers[layer]).each():
+        if shape.is_box() or shape.is_polygon():
+            b = shape.bbox()
+            found.append((b.left * 0.001, b.bottom * 0.001, b.right * 0.001, b.top * 0.001))
+    return sorted(set(found))
+
+
+# ----------------------------------------------------------------- vias
+def via(kind, x, y):
+    """One via centred at (x, y) with landing pads on the metals below and above."""
+    half = 0.095
+    box(kind, x - half, y - half, x + half, y + half)
+    below, above = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4"),
+                    "via4": ("m4", "m5")}[kind]
+    for metal in (below, above):
+        pad = pads.get(metal, 0.145)
+        box(metal, x - pad, y - pad, x + pad, y + pad)
+
+
+# ----------------------------------------------------------------- netlist as drawn
+class Pin:
+    def __init__(self, net, x, y, channel):
+        self.net, self.x, self.y, self.channel = net, x, y, channel
+
+
+def mos(kind, x, row_y, size, drain, gate, source):
+    """One PCell in its row; returns the x after it. Terminals become pins on the channels."""
+    ng = int(size["ng"])
+    w = float(size["w"][:-1])
+    length = float(size["l"][:-1])
+    finger = w / ng
+    cell = pcell("pmos" if kind == "p" else "nmos", w=size["w"], l=size["l"], ng=ng)
+    strips = [s for s in shapes_of(cell, "m1") if s[3] - s[1] > finger * 0.9]
+    strips = sorted({(round(s[0], 3), round(s[2], 3)) for s in strips})
+    gates = sorted({(round(s[0], 3), round(s[2], 3)) for s in shapes_of(cell, "poly")})
+    left = min(s[0] for s in shapes_of(cell, "activ"))
+    origin_x = x - left
+    origin_y = row_y if kind == "p" else row_y - finger
+    place(cell, origin_x, origin_y)
+    bottom, top_edge = origin_y, origin_y + finger
+
+    # source and drain strips alternate, source first
+    for index, (a, b) in enumerate(strips):
+        cx = origin_x + (a + b) / 2
+        net = source if index % 2 == 0 else drain
+        cy = bottom + 0.155 if kind == "p" else top_edge - 0.155
+        via("via1", cx, cy)
+        pins.append(Pin(net, cx, cy, "mid_p" if kind == "p" else "mid_n"))
+
+    # gate heads beyond the active, fingers joined on Metal1
+    sign = 1 if kind == "p" else -1
+    edge = top_edge if kind == "p" else bottom
+    centres = [origin_x + (a + b) / 2 for a, b in gates]
+    head = edge + sign * 0.38
+    for cx in centres:
+        box("poly", cx - length / 2, edge, cx + length / 2, edge + sign * 0.2)
+        box("poly", cx - 0.15, edge + sign * 0.195, cx + 0.15, edge + sign * 0.555)
+        box("cont", cx - 0.08, head - 0.08, cx + 0.08, head + 0.08)
+        box("m1", cx - 0.13, head - 0.175, cx + 0.13, head + 0.175)
+    box("m1", centres[0] - 0.13, head - 0.175, centres[-1] + 0.13, head + 0.175)
+    middle = centres[len(centres) // 2]
+    via("via1", middle, head)
+    pins.append(Pin(gate, middle, head, "gate_p" if kind == "p" else "gate_n"))
+    right = max(s[2] for s in shapes_of(cell, "activ"))
+    return x + (right - left) + DEVICE_GAP
+
+
+def tap(row_kind, x, row_y, net):
+    """A well tie in the PMOS row, a substrate tie in the NMOS row."""
+    if row_kind == "p":
+        cell = pcell("ntap1", w="1u", l="1u")
+        place(cell, x, row_y)
+        cx, cy = x + 0.5, row_y + 0.5
+        channel = "mid_p"
+        width = 1.0
+    else:
+        cell = pcell("ptap1", w="0.5u", l="0.5u")
+        place(cell, x, row_y - 0.5)
+        cx, cy = x + 0.25, row_y - 0.25
+        channel = "mid_n"
+        width = 0.5
+    via("via1", cx, cy)
+    pins.append(Pin(net, cx, cy, channel))
+    return x + width + DEVICE_GAP + 0.4
+
+
+# ----------------------------------------------------------------- rows
+class Row:
+    """Devices of one kind placed left to right, with a tap every few devices."""
+
+    def __init__(self, kind, y, x=0.0, every=5):
+        self.kind, self.y, self.x, self.every, self.count = kind, y, x, every, 0
+        self.tap_net = "vdd" if kind == "p" else "vss"
+        self.x = tap(kind, self.x, y, self.tap_net)
+
+    def add(self, size, drain, gate, source):
+        self.x = mos(self.kind, self.x, self.y, size, drain, gate, source)
+        self.count += 1
+        if self.count % self.every == 0:
+            self.x = tap(self.kind, self.x, self.y, self.tap_net)
+
+    def close(self):
+        if self.count % self.every:
+            self.x = tap(self.kind, self.x, self.y, self.tap_net)
+
+
+def logic_size(w, length="0.13u"):
+    return dict(w=w, l=length, ng=1)
+
+
+def inverter(prow, nrow, out, inp, wn, wp, length="0.13u"):
+    nrow.add(logic_size(wn, length), out, inp, "vss")
+    prow.add(logic_size(wp, length), out, inp, "vdd")
+
+
+def nand2(prow, nrow, out, a, b, wn, wp):
+    nrow.add(logic_size(wn), out, a, f"{out}_s")
+    nrow.add(logic_size(wn), f"{out}_s", b, "vss")
+    prow.add(logic_size(wp), out, a, "vdd")
+    prow.add(logic_size(wp), out, b, "vdd")
+
+
+# ----------------------------------------------------------------- blocks
+def half_latch(yp):
+    """Right half of a latch, from the axis outward. Its mirror image is the left half.
+
+    p and o are this side's nodes, px and ox the other side's, in and inx the two inputs.
+    """
+    x = AXIS_GAP / 2
+    for size, d, g, s in [(logic_size("0.5u"), "sb", "o", "vdd"), (CROSS_P, "o", "ox", "p"),
+                          (PAIR_HALF, "p", "in", "tail"), (PAIR_HALF, "px", "inx", "tail"),
+                          (PAIR_HALF, "vdd", "vdd", "vdd"), (TAIL_HALF, "tail", "clkb", "vdd")]:
+        x = mos("p", x, yp, size, d, g, s)
+    x_p = tap("p", x, yp, "vdd")
+    x = AXIS_GAP / 2
+    for size, d, g, s in [(logic_size("0.3u"), "sb", "o", "vss"), (CROSS_N, "o", "ox", "vss"),
+                          (RESET, "o", "clkb", "vss"), (RESET, "p", "clkb", "vss")]:
+        x = mos("n", x, 0.0, size, d, g, s)
+    x_n = tap("n", x, 0.0, "vss")
+    return max(x_p, x_n)
+
+
+def logic_block(yp):
+    prow, nrow = Row("p", yp), Row("n", 0.0)
+    nand2(prow, nrow, "gn", "clk", "cmp_en", "1u", "1u")
+    inverter(prow, nrow, "gclk", "gn", "1u", "2u")
+    inverter(prow, nrow, "clkb", "gclk", "3u", "6u")
+    inverter(prow, nrow, "d1", "gclk", "0.3u", "0.5u", "0.5u")
+    inverter(prow, nrow, "d2", "d1", "0.3u", "0.5u", "0.5u")
+    inverter(prow, nrow, "d3", "d2", "0.3u", "0.5u", "0.5u")
+    nand2(prow, nrow, "clrb", "gclk", "d3", "1u", "1u")
+    for flag, set_bar in [("ua", "sb_above_a"), ("da", "sb_below_a"), ("ub", "sb_above_b"), ("db", "sb_below_b")]:
+        nand2(prow, nrow, f"q_{flag}", set_bar, f"qb_{flag}", "0.5u", "0.5u")
+        nand2(prow, nrow, f"qb_{flag}", "clrb", f"q_{flag}", "0.5u", "0.5u")
+        inverter(prow, nrow, flag, f"qb_{flag}", "0.5u", "1u")
+    nand2(prow, nrow, "upn", "q_ua", "q_ub", "1u", "1u")
+    nand2(prow, nrow, "dnn", "q_da", "q_db", "1u", "1u")
+    inverter(prow, nrow, "up", "upn", "2u", "4u")
+    inverter(prow, nrow, "dn", "dnn", "2u", "4u")
+    prow.close()
+    nrow.close()
+    return max(prow.x, nrow.x)
+
+
+# ----------------------------------------------------------------- channels
+CHANNELS = ("gate_p", "mid_p", "mid_n", "gate_n")
+
+
+def columns_for(nets_x, taken, lowest):
+    """One Metal4 column per net, near the middle of its pins, on a free slot."""
+    found = {}
+    for net, xs in sorted(nets_x.items(), key=lambda item: sorted(item[1])[len(item[1]) // 2]):
+        slot = max(round(sorted(xs)[len(xs) // 2] / COLUMN_PITCH), round(lowest / COLUMN_PITCH))
+        while slot in taken:
+            slot += 1
+        taken.add(slot)
+        found[net] = slot * COLUMN_PITCH
+    return found
+
+
+def pack(spans):
+    """Left-edge packing of net spans onto tracks; returns ({net: track index}, count)."""
+    tracks, assigned = [], {}
+    for net, (left, right) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for index, end in enumerate(tracks):
+            if end + 1.0 < left:
+                tracks[index] = right
+                assigned[net] = index
+                break
+        else:
+            tracks.append(right)
+            assigned[net] = len(tracks) - 1
+    return assigned, len(tracks)
+
+
+class Block:
+    """One row pair with its own channels: placed twice, first to size the channels."""
+
+    def __init__(self, name, placer, fixed=None, axis=(), cross=(), exits=(), exit_side=1, lowest=-1e9):
+        global target
+        self.name = name
+        self.cell = layout.create_cell(name)
+        self.fixed = dict(fixed or {})
+        self.axis, self.cross, self.exits = set(axis), dict(cross), list(exits)
+
+        scratch = layout.create_cell(name + "_trial")
+        target = scratch
+        pins.clear()
+        self.width = placer(20.0)
+        left_edge = min(p.x for p in pins)
+        self.exit_x = {}
+        for k, net in enumerate(self.exits):
+            self.exit_x[net] = (self.width + 1.0 + COLUMN_PITCH * k) if exit_side > 0 else \
+                (left_edge - 1.5 - COLUMN_PITCH * k)
+        plan = self.plan(lowest)
+        layout.delete_cell(scratch.cell_index())
+
+        counts = {name: plan[name][2] for name in CHANNELS}
+        self.bases = {"mid_n": CHANNEL_GAP + 0.5}
+        self.bases["mid_p"] = self.bases["mid_n"] + counts["mid_n"] * TRACK_PITCH + 1.0
+        self.yp = self.bases["mid_p"] + counts["mid_p"] * TRACK_PITCH + CHANNEL_GAP
+        self.bases["gate_p"] = self.yp + TALLEST_P + 0.5 + CHANNEL_GAP
+        self.bases["gate_n"] = -TALLEST_N - 0.5 - CHANNEL_GAP
+        self.top = self.bases["gate_p"] + counts["gate_p"] * TRACK_PITCH
+        self.bottom = self.bases["gate_n"] - counts["gate_n"] * TRACK_PITCH
+
+        target = self.cell
+        pins.clear()
+        placer(self.yp)
+        self.plan_ = self.plan(lowest)
+        self.tracks = self.draw()
+        box("nwell", 0.0 if self.axis else left_edge - 1.0, self.yp - 0.8, self.width + 0.2, self.yp + TALLEST_P + 0.8)
+
+    def plan(self, lowest):
+        nets = {}
+        for pin in pins:
+            nets.setdefault(pin.net, set()).add(pin.channel)
+        columns = {net: x for net, x in self.fixed.items()}
+        wanted = {net: [p.x for p in pins if p.net == net] for net, used in nets.items()
+                  if (len(used) > 1 or net in self.fixed) and net not in columns}
+        taken = {round(x / COLUMN_PITCH) for x in columns.values()}
+        taken |= {round(x / COLUMN_PITCH) + d for x in columns.values() for d in (-1, 1)}
+        columns.update(columns_for(wanted, taken, lowest))
+        self.columns = columns
+        plan = {}
+        for name in CHANNELS:
+            spans = {}
+            for pin in pins:
+                if pin.channel != name:
+                    continue
+                xs = [pin.x]
+                if pin.net in columns:
+                    xs.append(columns[pin.net])
+                if pin.net in self.axis:
+                    xs.append(0.0)
+                if self.cross.get(pin.net) == name:
+                    xs.append(0.5)
+                if pin.net in self.exit_x and self.exit_channel(nets[pin.net]) == name:
+                    xs.append(self.exit_x[pin.net])
+                left, right = spans.get(pin.net, (min(xs), max(xs)))
+                spans[pin.net] = (min(left, *xs), max(right, *xs))
+            plan[name] = (spans,) + pack(spans)
+        self.channels_of = nets
+        return plan
+
+    @staticmethod
+    def exit_channel(used):
+        return next(name for name in CHANNELS if name in used)
+
+    def y(self, channel, net):
+        spans, assigned, count = self.plan_[channel]
+        step = -TRACK_PITCH if channel == "gate_n" else TRACK_PITCH
+        return self.bases[channel] + step * assigned[net]
+
+    def draw(self):
+        tracks = {}
+        for name in CHANNELS:
+            spans, assigned, count = self.plan_[name]
+            for net, (left, right) in spans.items():
+                y = self.y(name, net)
+                middle, half = (left + right) / 2, max((right - left) / 2 + 0.2, 0.4)
+                if net in self.axis:
+                    middle, half = (left - 0.2 + right + 0.2) / 2, (right - left) / 2 + 0.2
+                box("m3", middle - half, y - TRACK_WIDTH / 2, middle + half, y + TRACK_WIDTH / 2)
+                tracks.setdefault(net, {})[name] = y
+        for pin in pins:
+            y = self.y(pin.channel, pin.net)
+            box("m2", pin.x - 0.1, min(pin.y, y) - 0.145, pin.x + 0.1, max(pin.y, y) + 0.145)
+            via("via2", pin.x, y)
+        for net, x in self.columns.items():
+            ys = list(tracks[net].values())
+            if len(ys) > 1 or net in self.fixed:
+                for y in ys:
+                    via("via3", x, y)
+                box("m4", x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
+        return tracks
+
+    def terminal(self, net):
+        return self.exit_x[net], self.tracks[net][self.exit_channel(self.channels_of[net])]
+
+
+# ----------------------------------------------------------------- latches
+HALF_EXITS = ["in", "inx", "clkb", "sb", "vdd", "vss"]
+LOGIC_EXITS = ["clkb", "sb_below_a", "sb_above_a", "sb_below_b", "sb_above_b", "vdd", "vss"]
+CAP_LENGTH = {"p1_a": LOAD_BASE, "p2_a": LOAD_SKEW, "o1_a": LOAD_COUNTER, "o2_a": LOAD_BASE,
+              "p1_b": LOAD_SKEW, "p2_b": LOAD_BASE, "o1_b": LOAD_BASE, "o2_b": LOAD_COUNTER}
+
+
+def crossover(y_self, y_other):
+    """Join each half's own node to the other half's copy, Metal4 one way and Metal2 the other.
+
+    Each node then gets a stub of the other metal as long as its crossing, so that both
+    carry the same wiring capacitance.
+    """
+    run = 1.2 + abs(y_other - y_self)
+    for metal, sign in (("m4", 1), ("m2", -1)):
+        x = 0.5 * sign
+        box(metal, -0.6, y_self - 0.1, 0.6, y_self + 0.1)
+        box(metal, -x - 0.1, min(y_self, y_other) - 0.1, -x + 0.1, max(y_self, y_other) + 0.1)
+    via("via3", 0.5, y_self)
+    via("via3", -0.5, y_other)
+    via("via2", -0.5, y_self)
+    via("via2", 0.5, y_other)
+    via("via2", 1.3, y_self)
+    box("m2", 1.2, y_self, 1.4, y_self + run)
+    via("via3", -1.3, y_self)
+    box("m4", -1.4, y_self, -1.2, y_self + run)
+
+
+def landing_levels(half):
+    y_landing = half.bottom - 2.3
+    cap_top = y_landing - 1.4
+    return y_landing, cap_top
+
+
+def half_extensions(half):
+    """Metal4 from the load nodes down to their landings, and from vss down to the sheet."""
+    global target
+    target = half.cell
+    y_landing, cap_top = landing_levels(half)
+    for net, x in (("p", LANDING_P), ("o", LANDING_O)):
+        low = min(half.tracks[net].values())
+        box("m4", x - 0.1, y_landing + 0.1, x + 0.1, low + 0.145)
+        box("via4", x - 0.095, y_landing + 0.205, x + 0.095, y_landing + 0.395)
+        box("m4", x - 0.2, y_landing + 0.1, x + 0.2, y_landing + 0.5)
+        box("m5", x - 0.5, y_landing, x + 0.5, y_landing + 1.6)
+        box("topvia1", x - 0.21, y_landing + 0.89, x + 0.21, y_landing + 1.31)
+    low = min(half.tracks["vss"].values())
+    box("m4", LANDING_VSS - 0.1, cap_top + 0.6 - 0.5, LANDING_VSS + 0.1, low + 0.145)
+    via("via4", LANDING_VSS, cap_top + 0.6 - 0.3)
+
+
+def latch_cell(name, half):
+    global target
+    cell = layout.create_cell(name)
+    cell.insert(pya.CellInstArray(half.cell.cell_index(), pya.Trans()))
+    cell.insert(pya.CellInstArray(half.cell.cell_index(), pya.Trans(pya.Trans.M90, 0, 0)))
+    target = cell
+    crossover(half.tracks["p"]["mid_p"], half.tracks["px"]["mid_p"])
+    crossover(half.tracks["o"]["gate_p"], half.tracks["ox"]["gate_p"])
+    return cell
+
+
+def load_capacitors(half, axis_x, nets):
+    """The four capacitors of one latch under its halves, on one Metal5 sheet (vss)."""
+    y_landing, cap_top = landing_levels(half)
+    longest = max(CAP_LENGTH[net] for net in nets.values())
+    for (side, node), net in nets.items():
+        x = axis_x + side * (LANDING_P if node == "p" else LANDING_O)
+        length = CAP_LENGTH[net]
+        place(pcell("cmim", w=f"{LOAD_WIDTH}u", l=f"{length}u"), x - LOAD_WIDTH / 2, cap_top - length)
+        box("tm1", x - 0.82, cap_top - length - 0.06, x + 0.82, y_landing + 1.9)
+    reach = max(LANDING_O, LANDING_P) + LOAD_WIDTH / 2 + 0.6
+    box("m5", axis_x - reach, cap_top - longest - 0.6, axis_x + reach, cap_top + 0.6)
+
+
+# ----------------------------------------------------------------- top
+def build():
+    global target
+    start()
+    half = Block("latch_half", half_latch, fixed={"p": LANDING_P, "o": LANDING_O, "vss": LANDING_VSS},
+                 axis=("tail", "clkb", "vdd", "vss"), cross={"p": "mid_p", "px": "mid_p", "o": "gate_p", "ox": "gate_p"},
+                 exits=HALF_EXITS, exit_side=1, lowest=3.5)
+    half_extensions(half)
+    latch = latch_cell("latch", half)
+    logic = Block("logic", logic_block, exits=LOGIC_EXITS, exit_side=-1)
+
+    # latch A, the logic and latch B (its mirror image) side by side
+    reach = half.width + 1.0 + COLUMN_PITCH * len(HALF_EXITS) + 1.0
+    axis_a = 0.0
+    logic_x = reach + 1.5 + COLUMN_PITCH * len(LOGIC_EXITS) + 1.0
+    axis_b = logic_x + logic.width + 2.0 + reach
+    target = top
+    top.insert(pya.CellInstArray(latch.cell_index(), pya.Trans(pya.Point(nm(axis_a), 0))))
+    top.insert(pya.CellInstArray(logic.cell.cell_index(), pya.Trans(pya.Point(nm(logic_x), 0))))
+    top.insert(pya.CellInstArray(latch.cell_index(), pya.Trans(pya.Point(nm(axis_b), 0))))
+
+    # node names of each half: (latch axis, side) -> own side's nets
+    sides = {(axis_a, -1): dict(p="p1_a", o="o1_a", in_="inp", inx="inn", sb="sb_below_a"),
+             (axis_a, 1): dict(p="p2_a", o="o2_a", in_="inn", inx="inp", sb="sb_above_a"),
+             (axis_b, -1): dict(p="p2_b", o="o2_b", in_="inn", inx="inp", sb="sb_above_b"),
+             (axis_b, 1): dict(p="p1_b", o="o1_b", in_="inp", inx="inn", sb="sb_below_b")}
+    for axis in (axis_a, axis_b):
+        load_capacitors(half, axis, {(side, node): sides[(axis, side)][node] for side in (-1, 1) for node in ("p", "o")})
+
+    # buses on Metal5 above every block, one per net that leaves a block
+    terminals = {}
+    for (axis, side), names in sides.items():
+        for net in HALF_EXITS:
+            x, y = half.terminal(net)
+            name = names.get("in_" if net == "in" else net, net)
+            terminals.setdefault(name, []).append((axis + side * x, y))
+    for net in LOGIC_EXITS:
+        x, y = logic.terminal(net)
+        terminals.setdefault(net, []).append((logic_x + x, y))
+    bus_y = max(half.top, logic.top) + 2.0
+    for index, (net, points) in enumerate(sorted(terminals.items())):
+        y_bus = bus_y + 1.2 * index
+        for x, y in points:
+            via("via3", x, y)
+            box("m4", x - 0.1, y - 0.145, x + 0.1, y_bus + 0.145)
+            via("via4", x, y_bus)
+        xs = [x for x, _ in points]
+        box("m5", min(xs) - 0.3, y_bus - 0.25, max(xs) + 0.3, y_bus + 0.25)
+        if net in PORTS:
+            box("m5_pin", xs[0] - 0.1, y_bus - 0.1, xs[0] + 0.1, y_bus + 0.1)
+            top.shapes(layers["m5_text"]).insert(pya.Text(net, pya.Trans(pya.Point(nm(xs[0]), nm(y_bus)))))
+
+    # logic ports on their tracks
+    for net in PORTS:
+        if net in terminals:
+            continue
+        channel = Block.exit_channel(logic.channels_of[net])
+        left, right = logic.plan_[channel][0][net]
+        label(net, logic_x + (left + right) / 2, logic.y(channel, net))
+    return axis_b + reach
+
+
+PORTS = ["inp", "inn", "clk", "cmp_en", "up", "dn", "ua", "da", "ub", "db", "vdd", "vss"]
+
+
+def label(net, x, y):
+    box("m3_pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top.shapes(layers["m3_text"]).insert(pya.Text(net, pya.Trans(pya.Point(nm(x), nm(y)))))
+
+
+width = build()
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+layout.write(OUT)
+print(f"level_detector: {width:.1f} um wide, written to {OUT}")
+
+# ----------------------------------------------------------------- picture
+if PNG:
+    view = pya.LayoutView()
+    view.load_layout(OUT, False)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(PNG, 1600, 700)
+    print(f"picture written to {PNG}")
