@@ -10,9 +10,9 @@ export PYTHONPATH := $(CURDIR)
 CELLS      := boost_pump bootstrap_switch dac_driver level_detector
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists cosim synth convert test clean
+.PHONY: all setup netlists cosim synth logic_check logic_power kit_rules convert test crossings clean
 
-all: netlists spice/cdac.spice cosim synth
+all: netlists spice/cdac.spice spice/cdac_held.spice cosim synth
 
 # ------------------------------------------------------------ packages
 setup:
@@ -31,10 +31,13 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 spice/cdac.spice: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py > $@
 
+spice/cdac_held.spice: scripts/gen_cdac.py
+	$(PYTHON) scripts/gen_cdac.py --held > $@
+
 # ------------------------------------------------------------ logic
 cosim: build/cosim/sar_control_cosim.so
 
-build/cosim/sar_control_cosim.so: rtl/sar_control.sv rtl/sar_control_cosim.sv scripts/build_cosim.sh
+build/cosim/sar_control_cosim.so: rtl/sar_control.sv rtl/clock_gates.sv rtl/sar_control_cosim.sv scripts/build_cosim.sh
 	scripts/build_cosim.sh $(@D)
 
 synth: build/synth/sar_control.spice
@@ -42,9 +45,22 @@ synth: build/synth/sar_control.spice
 build/synth/sar_control.spice: build/synth/sar_control.v scripts/logic_netlist.py
 	$(PYTHON) scripts/logic_netlist.py $< $@
 
-build/synth/sar_control.v: rtl/sar_control.sv scripts/synth.ys
+build/synth/sar_control.v: rtl/sar_control.sv rtl/clock_gates.sv scripts/synth.ys
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log scripts/synth.ys
+
+# decode check of the RTL and the synthesized netlist in Icarus
+logic_check: synth
+	$(PYTHON) -m pytest -q tests/test_logic.py -k decode
+
+# power of the synthesized logic alone at tt (several CPU minutes)
+logic_power: synth
+	$(PYTHON) scripts/logic_power.py --corner tt
+
+# ------------------------------------------------------------ layout
+# LU.b and wide-line spacing on the drawn detector
+kit_rules: build/layout/level_detector.gds
+	$(PYTHON) layout/kit_rules.py build/layout/level_detector.gds
 
 # ------------------------------------------------------------ jobs
 convert: setup all
@@ -53,5 +69,28 @@ convert: setup all
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# Outside CI: each block's shortest bench at the crossings of the ranges.
+CROSSING_JOBS ?= 4
+crossings: all
+	$(PYTHON) scripts/crossings.py -j $(CROSSING_JOBS)
+
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------ layout
+KLAYOUT_KIT := $(KIT)/libs.tech/klayout
+
+.PHONY: layout layout-picture
+
+all: layout
+
+layout: build/layout/level_detector.gds
+
+build/layout/level_detector.gds: layout/level_detector.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_KIT) LAYOUT_OUT=$@ klayout -zz -r layout/level_detector.py
+
+layout-picture: layout/level_detector.py
+	@mkdir -p build/layout doc
+	KLAYOUT_PATH=$(KLAYOUT_KIT) LAYOUT_OUT=build/layout/level_detector.gds \
+	    LAYOUT_PNG=doc/level_detector_layout.png klayout -zz -r layout/level_detector.py

@@ -42,7 +42,7 @@ def deck(setup, data):
 {setup.header}
 {setup.netlist}
 .include {STDCELL_SPICE}
-{sampling.array_spice()}
+{sampling.held_array_spice()}
 * ------------------------------------------------------------ sources
 {sampling.supplies(vdd)}
 {sampling.clock(START, vdd)}
@@ -56,10 +56,11 @@ vinn_tone vinn_mid 0 sin({{vcm}} {-AMPLITUDE} {FREQUENCY:.9e} {tone:.6e})
 rinn vinn_src vinn 50
 
 * ------------------------------------------------------------ controls
-* No decisions: only the shift group moves after sampling.
+* No decisions: only the shift group moves after sampling, so every other
+* driver is held at vcm by its plate devices alone.
 {sampling.controls(START, frames + 1, vdd, decide=False)}
 * ------------------------------------------------------------ circuit
-{sampling.sampler(pump=True)}
+{sampling.sampler(pump=True, array="cdac_held")}
 * Pump preset near its running level; its start-up is timed by the startup bench.
 .ic v(vboost)={1.8 * vdd:.3f}
 
@@ -69,20 +70,25 @@ rinn vinn_src vinn 50
 .control
 set num_threads=1
 option method=trap reltol=1e-3
-save v(topp) v(topn) v(vinp) v(vinn)
+save v(topp) v(topn) v(vinp_src) v(vinn_src)
 run
-wrdata {data} v(topp) v(topn) v(vinp) v(vinn)
+wrdata {data} v(topp) v(topn) v(vinp_src) v(vinn_src)
 .endc
 .end
 """
 
 
 def measure(times, traces):
-    """Track error of the full-scale step (LSB) and the held tone samples (V)."""
+    """Track error of the full-scale step (LSB) and the held tone samples (V).
+
+    The step is held from the sampling instant of frame 1 and read at the first
+    comparison edge, against the source ahead of its 50 ohm.
+    """
     topp, topn, vinp, vinn = traces
-    instant = frame_base(1) + sampling.BIT_PERIOD / 2
+    sampled = frame_base(1) + sampling.BIT_PERIOD / 2
+    instant = frame_base(1) + sampling.BIT_PERIOD
     held = sampling.value_at(times, topp, instant) - sampling.value_at(times, topn, instant)
-    source = sampling.value_at(times, vinp, instant) - sampling.value_at(times, vinn, instant)
+    source = sampling.value_at(times, vinp, sampled) - sampling.value_at(times, vinn, sampled)
     if abs(source) < 1.5 * FULL:
         raise sampling.MeasurementError(f"input at {source:.4f} V, not at full scale, at the step check")
     track_error = abs(held - source) / LSB

@@ -135,3 +135,135 @@ with the shortest run that shows it, listed in the last column.
        switches and open them before each evaluation.
      - window and decision, both sampling through the bootstrap switches
        onto the array
+
+3 Findings on the first landing
+-------------------------------
+
+The first landing was read again on a fresh clone, on schematics, and each
+finding came with its failing case. The table gives the fix made and the run
+that shows it, or says plainly that the fix is not in. Runs named "sign-off"
+are the full ``signoff run`` of this landing; the others are ``signoff sim``
+runs of one bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One driver size serves every step, so the 1-unit step carries the
+       switches and shifter of the 64-unit step, and fourteen equal vcm gates
+       load the boost rail.
+     - serious
+     - Not in. A lean driver scaled to each step was drafted but did not reach
+       a working first cut in this landing.
+     - open: pending rows dac_driver_scaling and dac_move
+   * - R2
+     - The next step's enable rose 90 ps before the stale decision fell at
+       slow, so a driver could capture the previous step's decision.
+     - serious
+     - Each enable is armed by a latch of kit cells that is set once both
+       decisions are low (spice/step_enables.spice).
+     - enable_order at slow and fast, own row enable_order (min 0 ps)
+   * - R3
+     - Each negative-edge flop had its own clock inverter and every flop was
+       clocked every cycle, so the logic drew 204 uW.
+     - serious
+     - One shared inverted clock, per-cycle read registers, one clock gate on
+       the output register.
+     - power at tt prints the logic part (68.4 uW) and the total
+   * - R4
+     - The window width spread with a sigma of 3.4 and 3.9 mV, about 2.5 mV
+       of offset a latch against 1.5 mV planned.
+     - serious
+     - Contributions found by mismatch on one device group at a time; cross
+       PMOS and cross NMOS lengthened. The threshold search now extends its
+       coarse ramp where a threshold lies beyond it.
+     - window_yield in the sign-off (still unmet, see pending); the
+       detector-alone offset deck of scripts/detector_offset.py
+   * - R5
+     - At fast the inputs beside the early-ending levels ran all eight
+       comparisons and ended one code off.
+     - serious
+     - Cause found: the 28 mV common-mode kick of the latch tails returns
+       through unequal bottom-plate impedances of the decided groups and
+       moves the window by 2.1 mV. The fix (equal on-resistance of the vref
+       and ground switches in every group) comes with the scaled driver and
+       is not in.
+     - diagnostic convert deck at fast and a window search with the 64-unit
+       group held decided (design notes, section 7). With the enable fix of
+       R2 in, the on-level inputs at fast end early again (crossings run
+       fast_convert_levels: 224, 240, 260 and 264 at comparisons 4, 5, 7
+       and 6, largest error 0.65 LSB), but the plate-state shift is still
+       there; open: pending row window_in_conversion
+   * - R6
+     - The stress figure leaves out gate-bulk and drain-bulk of the devices
+       whose gate or drain sits on the boosted node.
+     - serious
+     - Not in.
+     - open: lv_stress still reads Vgs, Vgd and Vds only
+   * - R7
+     - Every test input sat on a DAC level, so the quantization share of the
+       accuracy budget was never exercised.
+     - serious
+     - Eight of the twelve inputs now lie a quarter to a half code off a
+       level. At tt five end early (at comparisons 1, 4 and 7) and seven
+       take all eight. The earlier set is kept in
+       tests/cases/convert_inputs_levels.csv.
+     - convert at every corner in the sign-off; the earlier set at fast in
+       the crossings run
+   * - R8
+     - The sfdr track error compared two nodes of one conducting net, and the
+       power split named no bench.
+     - minor
+     - The track error compares the plates held at the first comparison edge
+       with the source ahead of its 50 ohm. The power bench prints each
+       block's part from a sense source in a split copy of the top level.
+     - sfdr at slow, 85 C; power at tt
+   * - R9
+     - The leaf schematics were typed out by scripts as grids of labelled
+       devices.
+     - minor
+     - The detector's schematic is now the edited source and its generator
+       is gone. The driver, pump and switch are still typed out, and no bench
+       has become a plain deck yet.
+     - not covered by a run
+   * - 15
+     - A new decision of the same sign as the stale one lands inside the
+       clear pulse, so the held output never falls and the arming latch never
+       sets: the capacitor stays at vcm while the logic counts the step
+       (code 511 for 0.85 V).
+     - serious
+     - The arming latch is also set by the clock delayed through two delay
+       cells, which comes after the slowest clear of a stale decision of the
+       other sign.
+     - enable_order holds a same-sign case at 0.85 V and the delayed clock's
+       margin (400 ps at slow, 365 ps at fast)
+   * - 16
+     - Equal RC across steps does not remove the window shift of R5, which
+       depends on the difference between the vref and ground switch
+       resistances within a decided group (241 and 167 ohm at fast).
+     - serious
+     - To come with the scaled driver: equal on-resistance within each
+       group, with the ground switch's gate driven from a vref-level
+       inverter, which holds the ratio within 0.88 to 1.14 over corners.
+     - open: pending row window_in_conversion
+   * - 17
+     - The vcm switch's shifter draws about 140 fC a frame whatever the step,
+       and 0.0625 um would be below the kit's minimum width for the smallest
+       ground switch if it were scaled down from the largest.
+     - minor
+     - To come with the scaled driver: shifter scaled with its group, widths
+       clamped at the kit's minimum.
+     - open: pending row dac_driver_scaling
+
+Cases 15 to 17 came from a review of the enable arming and the driver scaling
+against the specification, made with short decks of the enable path and the
+switch resistances. The review also worked through, and found sound, the first
+comparison of a frame, disagreement and an undecided latch, the eighth
+comparison, reset in the middle of a frame, a decision just before the read
+edge, and glitches on the arming latch.

@@ -43,8 +43,10 @@ def input_pwl(values, sign, ramp=None):
 
 
 def cosim_models(vdd, delays):
+    # d_cosim delays its outputs by 1 ns unless told otherwise; the kit flop's
+    # delay is applied by clock_to_q alone.
     return f"""\
-.model sar_logic  d_cosim simulation="{spice.ROOT}/build/cosim/sar_control_cosim.so"
+.model sar_logic  d_cosim simulation="{spice.ROOT}/build/cosim/sar_control_cosim.so" delay=1e-12
 .model logic_in   adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model logic_out  dac_bridge(out_low=0 out_high={vdd} t_rise={EDGE} t_fall={EDGE})
 .model clock_to_q d_buffer(rise_delay={delays['rise']:.4e} fall_delay={delays['fall']:.4e})
@@ -80,7 +82,7 @@ rinn    inn_s   vinn {SOURCE_OHMS}
 """
 
 
-def converter(setup, logic):
+def converter(setup, logic, top=None, top_name="sicora"):
     """Cells, array, top level and one control: "cosim" or "cells" (synthesized)."""
     control = (f"{spice.ROOT}/spice/sar_control_cosim.spice" if logic == "cosim"
                else f"{spice.ROOT}/build/synth/sar_control.spice")
@@ -90,8 +92,9 @@ def converter(setup, logic):
 {setup.netlist}
 .include {spice.ROOT}/spice/cdac.spice
 .include {control}
-.include {spice.ROOT}/spice/sicora.spice
+.include {spice.ROOT}/spice/step_enables.spice
+.include {top or spice.ROOT / "spice" / "sicora.spice"}
 .include {spice.STDCELL_SPICE}
-xadc    vinp vinn clk rst_n {outputs} vref vcm vdd 0 sicora
+xadc    vinp vinn clk rst_n {outputs} vref vcm vdd 0 {top_name}
 {loads}
 """

@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CDAC_SPICE = ROOT / "spice" / "cdac.spice"
+HELD_SPICE = [ROOT / "spice" / "dac_driver_held.spice", ROOT / "spice" / "cdac_held.spice"]
 
 # ------------------------------------------------------------ frame timing
 BIT_PERIOD = 1 / 120e6
@@ -329,14 +330,22 @@ def controls(start, frames, vdd, decide=True, up=True, ramp=None):
     return "\n".join(lines) + "\n"
 
 
-def sampler(pump=True):
+def held_array_spice():
+    """The array with every driver but the shift group's held at vcm."""
+    missing = [path for path in HELD_SPICE if not path.exists()]
+    if missing:
+        raise MeasurementError(f"held array not built: {missing}")
+    return "".join(f".include {path}\n" for path in HELD_SPICE)
+
+
+def sampler(pump=True, array="cdac"):
     """Pump, the two switches and the array, wired as in the top level."""
     lines = []
     if pump:
         lines.append("xpump clk_core vboost vdd 0 boost_pump")
     lines += ["xswitchp vinp topp trk vboost vdd 0 bootstrap_switch",
               "xswitchn vinn topn trk vboost vdd 0 bootstrap_switch",
-              "xdac topp topn en1 en2 en3 en4 en5 en6 en7 up dn trk vref vcm vboost vdd 0 cdac"]
+              f"xdac topp topn en1 en2 en3 en4 en5 en6 en7 up dn trk vref vcm vboost vdd 0 {array}"]
     return "\n".join(lines) + "\n"
 
 

@@ -1,9 +1,9 @@
 * ---------------------------------------------------------------------------
 * spice/sicora.spice   Sicora top level, hand-written
 * ---------------------------------------------------------------------------
-* Needs the leaf cells, spice/cdac.spice, the kit standard cells and one
-* sar_control: spice/sar_control_cosim.spice (d_cosim) or the synthesized
-* cells (build/synth/sar_control.spice).
+* Needs the leaf cells, spice/cdac.spice, spice/step_enables.spice, the kit
+* standard cells and one sar_control: spice/sar_control_cosim.spice (d_cosim)
+* or the synthesized cells (build/synth/sar_control.spice).
 
 .subckt sicora vinp vinn clk rst_n
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 valid
@@ -29,22 +29,17 @@ xdetector topp topn clk_core cmp_en_a up dn ua da ub db vdd vss level_detector
 xrstbuf   rst_a    rst_n vdd vss sg13g2_buf_1
 xupbuf    up_a     up    vdd vss sg13g2_buf_1
 xdnbuf    dn_a     dn    vdd vss sg13g2_buf_1
-xlogic    clk_logic rst_a up_a dn_a trk_l cmp_en_l en1_l en2_l en3_l en4_l en5_l en6_l en7_l
+xlogic    clk_logic rst_a up_a dn_a trk_l cmp_en_l sel1 sel2 sel3 sel4 sel5 sel6 sel7
 +         code0_l code1_l code2_l code3_l code4_l code5_l code6_l code7_l code8_l valid_l
 +         steps0_l steps1_l steps2_l steps3_l vdd vss sar_control
 
+* ------------------------------------------------------------ step enables
+xenables  clk_logic up_a dn_a sel1 sel2 sel3 sel4 sel5 sel6 sel7
++         en1_a en2_a en3_a en4_a en5_a en6_a en7_a vdd vss step_enables
+
 * ------------------------------------------------------------ logic outputs
-* Step enables pass a delay cell, so they rise after the held decisions have
-* cleared and fall after the read edge.
 xtrkbuf   trk_a    trk_l    vdd vss sg13g2_buf_8
 xcmpbuf   cmp_en_a cmp_en_l vdd vss sg13g2_buf_1
-xen1      en1_a    en1_l    vdd vss sg13g2_dlygate4sd3_1
-xen2      en2_a    en2_l    vdd vss sg13g2_dlygate4sd3_1
-xen3      en3_a    en3_l    vdd vss sg13g2_dlygate4sd3_1
-xen4      en4_a    en4_l    vdd vss sg13g2_dlygate4sd3_1
-xen5      en5_a    en5_l    vdd vss sg13g2_dlygate4sd3_1
-xen6      en6_a    en6_l    vdd vss sg13g2_dlygate4sd3_1
-xen7      en7_a    en7_l    vdd vss sg13g2_dlygate4sd3_1
 xcode0    code0    code0_l  vdd vss sg13g2_buf_1
 xcode1    code1    code1_l  vdd vss sg13g2_buf_1
 xcode2    code2    code2_l  vdd vss sg13g2_buf_1

@@ -195,6 +195,22 @@ def test_sfdr_bench_reads_track_error_and_samples():
     assert samples[13] == pytest.approx(0.8 * math.sin(2 * math.pi * 169 / 128), abs=1e-12)
 
 
+def test_sfdr_track_error_reads_the_held_plates_against_the_source_at_sampling():
+    sfdr = bench("sfdr")
+    period = sampling.BIT_PERIOD
+    sampled, edge = sfdr.frame_base(1) + period / 2, sfdr.frame_base(1) + period
+    times = [0.0, sampled, edge, sfdr.frame_base(sfdr.LEAD + sfdr.SAMPLES)]
+    # plates equal to the source while tracking, 1.5 mV lower by the comparison edge;
+    # the source steps away after the sampling instant and must not count
+    diff = [1.7, 1.7, 1.7 - 1.5e-3, 1.7 - 1.5e-3]
+    topp = [0.45 + d / 2 for d in diff]
+    topn = [0.45 - d / 2 for d in diff]
+    vinp = [0.45 + 0.85, 0.45 + 0.85, 0.45, 0.45]
+    vinn = [0.45 - 0.85, 0.45 - 0.85, 0.45, 0.45]
+    error, _ = sfdr.measure(times, (topp, topn, vinp, vinn))
+    assert error == pytest.approx(1.5e-3 / (1.8 / 512), rel=1e-6)
+
+
 def test_sfdr_bench_refuses_a_step_that_is_not_full_scale():
     sfdr = bench("sfdr")
     times = [0.0, sfdr.frame_base(sfdr.LEAD + sfdr.SAMPLES)]

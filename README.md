@@ -23,12 +23,17 @@ logic and the analog blocks passes through a kit standard cell.
               ▲ trk           │          ├──► cdac (14 dac_driver, 256 unit caps)
               │               │          │        ▲ en1..en7, trk     ▲ vref, vcm
               │               ▼          ▼        │                   │
-              │          level_detector (latches A and B) ── up, dn ──┘
-              │               ▲ cmp_en       │ up, dn
-              │               │              ▼
-              └──────── sar_control (SystemVerilog) ──► code[8:0], valid, steps[3:0]
-                          ▲ rst_n
+              │          level_detector (latches A and B) ── up, dn ──┤
+              │               ▲ cmp_en       │ up, dn                 │
+              │               │              ▼                        │
+              └──────── sar_control ── select1..7 ──► step_enables ───┘
+                          ▲ rst_n       └──► code[8:0], valid, steps[3:0]
 ```
+
+The step enables are formed in the top level (spice/step_enables.spice). Each
+is the AND of the logic's step select, clk and an arming latch that is set once
+both held decisions have cleared, or once the delayed clock shows that the
+slowest clear has passed. A delay cell holds each enable past the read edge.
 
 ## 2 Ports
 
@@ -48,62 +53,75 @@ The IP has the ports below.
 
 ## 3 Results
 
-Every figure below comes from a transistor-level run of the schematics (no
-layout is drawn yet), made with `signoff sim signoff/sicora.toml BENCH --corner
-C` on the committed cells; the last column names the run. The real-number
-model, the logic bench and the logic flow are not built yet, so no figure
-comes from a model or an extracted layout. signoff/pending lists every open
-item.
+The figures below come from transistor-level runs of the schematics. The level
+detector is drawn and passes DRC and LVS, but its extracted netlist is not yet
+used in the converter's benches (section 7 of the design notes), so no figure
+of the converter comes from an extracted layout. The real-number model, the
+logic bench and the logic flow are not built yet. Each row names its run:
+"sign-off" is the full `signoff run signoff/sicora.toml` of this landing, and
+"sim" a `signoff sim signoff/sicora.toml BENCH --corner C` run of one bench.
+signoff/pending lists every open item.
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| good conversions of the twelve inputs | 12 at tt, slow and fast | 12 | convert at each corner, schematic |
-| largest error after the two-point fit | 0.087 LSB at tt, 0.66 LSB at slow, 1.04 LSB at fast | 1.25 LSB at tt, 1.5 LSB at every corner | convert at each corner, schematic |
-| DAC reach | 0.879 V at tt, 0.874 V at slow, 0.880 V at fast | at least 0.87 V | convert at each corner, schematic |
-| window width, no mismatch | 3.99 mV at tt, 3.98 mV at slow -20 C, 3.98 mV at fast | 2.6 to 4.6 mV | window at tt, slow -20 C and fast, schematic |
-| slowest decision, 1.75 mV beyond a threshold | 2.38 ns at -20 C, 2.06 ns at 85 C | 4.0 ns, slow | decision, slow, schematic |
-| SFDR, 1.7 Vpp at 1.015625 MHz | 74.2 dB (track error of a full-scale step 2e-5 LSB) | at least 66 dB, slow, 85 C | sfdr, slow, 85 C, schematic |
-| boost rail above 1.7 vdd after the first edge | 159 ns at tt, 213 ns at slow, 154 ns at fast | 400 ns | startup at each corner, schematic |
-| worst LV device voltage, full-scale step | 1.636 V (Vds of a capture-latch device in the MSB driver) | 1.65 V, fast | stress, fast, schematic |
-| total power at 10 MS/s | 438 uW (unmet) | 400 uW, tt | power, tt, schematic |
-| largest DAC step error at the next edge | 0.0054 LSB | 0.1 LSB, slow | dac_settle, slow, schematic |
-| decision to bottom plate | 0.69 ns (unmet) | 0.5 ns, slow | dac_settle, slow, schematic |
-| late decisions counted but not followed by the plate | 0 (the driver captures 0.85 ns later than the logic's flop) | 0, slow | capture, slow, schematic |
+| good conversions of the twelve inputs | 12 at tt, slow and fast | 12 | convert at each corner, sign-off |
+| largest error after the two-point fit | 0.66 LSB at tt, 0.48 LSB at slow, 0.77 LSB at fast | 1.25 LSB at tt, 1.5 LSB at every corner | convert at each corner, sign-off |
+| DAC reach | 0.880 V at tt, 0.876 V at slow, 0.881 V at fast | at least 0.87 V | convert at each corner, sign-off |
+| valid strobes in the start-up frames | 0 at every corner | 0 | convert at each corner, sign-off |
+| window width, no mismatch | 3.59 mV at tt, 3.59 mV at slow, 3.98 mV at fast | 2.6 to 4.6 mV | window at each corner, sign-off |
+| window width with mismatch inside -1.75 to 8.75 mV | 45 of 50 at -20 C, 42 of 50 at 85 C (unmet) | 46 of 50, slow | window, 50 samples each, sign-off |
+| slowest decision, 1.75 mV beyond a threshold | 2.34 ns at -20 C, 2.23 ns at 85 C | 4.0 ns, slow | decision, slow, sign-off |
+| SFDR, 1.7 Vpp at 1.015625 MHz | 73.96 dB | at least 66 dB, slow, 85 C | sfdr, slow, 85 C, sign-off |
+| boost rail above 1.7 vdd after the first edge | 159 ns at tt, 213 ns at slow, 154 ns at fast | 400 ns | startup at each corner, sim (in the sign-off run it timed out, see section 5) |
+| worst LV device voltage, full-scale step | 1.636 V (Vgs, Vgd and Vds only) | 1.65 V, fast | stress, fast, sign-off |
+| total power at 10 MS/s | 327.4 uW | 400 uW at tt (stretch 250 uW, unmet) | power, tt, sign-off |
+| largest DAC step error at the next edge | 0.0054 LSB | 0.1 LSB, slow | dac_settle, slow, sign-off |
+| decision to bottom plate | 0.69 ns (unmet) | 0.5 ns, slow | dac_settle, slow, sign-off |
+| late decisions counted but not followed by the plate | 0 | 0, slow | capture, slow, sign-off |
+| stale decision cleared before the next enable | 397 ps at slow, 356 ps at fast | at least 0 ps, slow and fast | enable_order, sign-off |
+| detector alone, window (extracted layout) | 2.96 mV | 2.6 to 4.6 mV, tt | signoff run signoff/level_detector.toml, extracted |
 
-The twelve test inputs convert as below at tt (convert, tt, schematic). One
-input LSB is 1.8 V / 512 times the DAC attenuation, taken as 0.98 when the
-inputs were chosen. The fit of the two end groups gave a gain of 1.020 and an
-offset of -0.008 LSB.
+The twelve test inputs convert as below at tt (convert, tt, schematic, run of
+benches/convert.py at tt). One input LSB is 1.8 V / 512 times the DAC
+attenuation, taken as 0.98. Eight inputs lie a quarter to a half code off a
+DAC level, so the quantization share of the error is exercised. The fit of the
+two end groups gave a gain of 1.0190 and an offset of -0.007 LSB, and the
+largest error was 0.66 LSB (in_m247, a whole level that the fit line places
+0.34 LSB below its code).
 
 | Input (LSB) | Input (V) | Code | Comparisons |
 |---|---|---|---|
-| -247 | -0.8510 | 9 | 8 |
-| -175 | -0.6029 | 81 | 8 |
-| -101 | -0.3480 | 155 | 8 |
-| -32 | -0.1103 | 224 | 4 |
-| -16 | -0.0551 | 240 | 5 |
-| 0 | 0.0000 | 256 | 1 |
-| 4 | 0.0138 | 260 | 7 |
-| 8 | 0.0276 | 264 | 6 |
-| 37 | 0.1275 | 293 | 8 |
-| 100 | 0.3445 | 356 | 7 |
-| 101 | 0.3480 | 357 | 8 |
-| 247 | 0.8510 | 503 | 8 |
+| -247 | -0.85099 | 10 | 8 |
+| -175 | -0.60293 | 81 | 8 |
+| -101.3 | -0.34901 | 155 | 8 |
+| -31.7 | -0.10922 | 224 | 4 |
+| -16.4 | -0.05650 | 239 | 8 |
+| 0.45 | 0.00155 | 256 | 1 |
+| 4.35 | 0.01499 | 260 | 7 |
+| 8.6 | 0.02963 | 265 | 8 |
+| 37.5 | 0.12920 | 294 | 8 |
+| 100.25 | 0.34539 | 356 | 7 |
+| 160.5 | 0.55297 | 416 | 4 |
+| 247 | 0.85099 | 502 | 8 |
 
-At fast the same inputs all convert and the largest error is 1.04 LSB,
-because the inputs at -32, -16, 4 and 8 LSB take all eight comparisons and end
-one code off (convert, fast, schematic; see the design notes).
+The power splits as follows at tt (power, tt, sim, from a 0 V sense source on
+each block's supply in a copy of the top level): control logic 68.4 uW, boost
+pump 113.7 uW, DAC drivers 39.1 uW, level detector 37.1 uW, step enables
+25.7 uW, clock buffers 21.2 uW, output and interface buffers 4.2 uW, sampling
+switches 7.8 uW, reference 13.2 uW, and -2.8 uW into the common-mode source.
 
-The power splits as follows at tt (power deck with a sense source on each
-block's supply, schematic): control logic 204 uW, boost pump 101 uW, clock
-buffers 36 uW, DAC drivers 35 uW, level detector 31 uW, reference 13 uW and
-sampling switches 12 uW.
+The window with mismatch (row window_yield) is not met. In the sign-off run 45
+of 50 samples at -20 C and 42 of 50 at 85 C lay inside -1.75 to 8.75 mV,
+against 46 needed. The signed width had a mean of 3.83 and 4.26 mV and a
+standard deviation of 2.95 and 3.48 mV (window, slow, schematic with
+mismatch), so each latch's offset sigma is about 2.1 and 2.5 mV. The
+detector-alone offset deck (scripts/detector_offset.py, 30 samples) gave 1.94
+and 1.69 mV at -20 C and 2.30 and 2.22 mV at 85 C for latches A and B. Every
+sample's thresholds were found; the coarse ramp is extended where a threshold
+lies beyond it.
 
-The window with mismatch (row window_yield, 50 samples at slow, -20 C and
-85 C) is not met. In the full sign-off run 44 of 50 samples at -20 C and 40 of
-50 at 85 C lay inside -1.75 to 8.75 mV, against 46 needed, with a spread of
-3.4 and 3.9 mV (standard deviation) about a mean width of 4.1 mV (window, slow,
-schematic with mismatch).
+The corner crossings of the specification's ranges are listed in
+doc/crossings.rst, run by `make crossings` outside CI.
 
 ## 4 Use
 
@@ -120,7 +138,10 @@ make test       # installs the Python packages and runs the measurement tests
 used. The sign-off runs every bench at every corner:
 
 ```
-signoff run signoff/sicora.toml
+signoff run signoff/level_detector.toml   # detector layout: DRC, LVS, extraction, own row
+signoff run signoff/sicora.toml           # the converter's rows at every corner
+make kit_rules                            # LU.b and wide-line spacing on the drawn detector
+make crossings                            # outside CI: shortest benches at the corner crossings
 ```
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -129,25 +150,32 @@ every failing item stands in signoff/pending, which CI prints.
 ## 5 Bench run times
 
 Each bench was timed at one corner on one thread of this machine, with the
-schematics. The full sign-off runs these in parallel, and the window bench
-once for each of its 100 mismatch samples.
+schematics, from the start and end of its command log in a `signoff sim` run
+(several ran at once, so these are CPU minutes of a loaded machine). The last
+column counts the runs of the full sign-off, faults included.
 
-| Bench | Corner | Run time |
-|---|---|---|
-| convert | tt | 33.7 min |
-| power | tt | 11.7 min |
-| sfdr | slow, 85 C | 38.4 min |
-| window (one sample) | tt | 4.7 min |
-| decision | slow, -20 C | 6.4 min |
-| startup | tt | 2.4 min |
-| stress | fast | 2.1 min |
-| dac_settle | slow | 8.0 min |
-| capture | slow | 7.6 min |
+| Bench | Corner | CPU minutes | Runs in the sign-off | CPU minutes in all |
+|---|---|---|---|---|
+| convert | tt | 35.8 (run of benches/convert.py) | 3 | about 105 |
+| window (one sample or nominal run) | slow | 1.3 | 103 | about 134 |
+| decision | slow, -20 C | 5.9 | 2 | 11.4 |
+| sfdr | slow, 85 C | 10.0 | 1 | 10.0 |
+| power | tt | 10.4 | 1 | 10.4 |
+| dac_settle | slow | 7.4 | 1 | 7.4 |
+| capture | slow | 7.6 (first landing) | 1 | 7.6 |
+| startup | slow | 2.6 | 3 | 6.6 |
+| stress | fast | 2.0 | 2 (row and fault) | 4.0 |
+| enable_order | slow | 0.5 | 2 | 1.0 |
+| level detector configuration | tt | 0.3 | 1 | 0.3 |
 
-All benches exceed the architecture's budgets of 15 minutes for convert,
-10 for sfdr, 1 for a window sample and 3 for decision. About 85% of the devices
-in each whole-circuit deck are the PSP transistors of the fourteen DAC drivers,
-and every one of them is evaluated at every time step.
+The sum is about 298 CPU minutes, above the aim of 200, so a machine of two
+cores would need over two hours. The window samples are the largest part even
+on the held-driver array (1.3 against 4.3 minutes a sample), and the fourteen
+whole drivers still dominate every whole-circuit deck. The clean-clone CI run
+took 4671 s on 8 cores that other runs of this landing shared (crossings and
+the README's conversion), and its startup runs hit their 5-minute time-out
+there, so it ended in SIGNOFF FAIL on boost_startup alone; the time-out is now
+15 minutes, and the same bench at all three corners took 3.3 minutes. `make convert` (three inputs at tt, after five start-up frames) took 13.6 CPU minutes in this checkout with everything built, on a loaded machine, against the aim of a few minutes.
 
 ## 6 Files
 
@@ -155,11 +183,13 @@ The repository is laid out as follows.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (boost_pump, bootstrap_switch, dac_driver, level_detector), typed out by scripts/gen_*.py |
-| spice/ | DAC array (generated by scripts/gen_cdac.py), top level, d_cosim wrapper of the logic |
-| rtl/ | sar_control in SystemVerilog and its d_cosim wrapper |
-| benches/ | command benches named as the limits file names them |
+| xschem/ | leaf cells: level_detector (edited source); boost_pump, bootstrap_switch and dac_driver, still typed out by scripts/gen_dac_driver.py and scripts/gen_sampling.py |
+| spice/ | DAC array and its held-driver copy (generated by scripts/gen_cdac.py), held driver, step enables, top level, d_cosim wrapper of the logic |
+| layout/ | detector layout script (KLayout, kit PCells) and the kit-rule script for LU.b and wide-line spacing |
+| rtl/ | sar_control in SystemVerilog, its clock gates and its d_cosim wrapper |
+| benches/ | command benches named as the limits file names them, and the project's own |
 | sicora/ | measurements and deck pieces in Python |
-| tests/ | measurement tests; tests/cases/ holds the test inputs |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table and design notes |
+| scripts/ | generators, the logic build and power decks, the detector offset deck and the crossings run |
+| tests/ | measurement tests; tests/cases/ holds the test inputs, tests/faults/ the planted faults |
+| signoff/ | sign-off configurations (converter and detector), locked limits and the pending list |
+| doc/ | design review, design notes, corner crossings and the layout picture |

@@ -42,6 +42,25 @@ in every cycle of a conversion, and each pulse used to ripple through the
 level adder. sg13g2_lgcp_1 carries dont_use in the kit's Liberty, so the flow
 must allow it.
 
+**d_cosim delayed every output by 1 ns.** d_cosim has a delay parameter of its
+own, 1 ns by default, on top of the bridge delays, so trk fell 1.24 ns after
+clk at tt. The model now sets delay=1e-12 and the kit flop's delay is applied by
+the d_buffers alone (trk 0.24 ns after clk).
+
+**Verilator rejected the per-step registers (MULTIDRIVEN).** Separate always
+blocks wrote bits of one vector. Each step now keeps registers of its own.
+
+**Escaped names in the synthesized netlist.** Names such as
+`\read[1].gate.slot` stopped scripts/logic_netlist.py, which now maps them to
+SPICE names starting with n_.
+
+**Logic power reduced.** One shared inverted clock replaces the 28 inverters
+that synthesis gave the negative-edge flops, each comparison is read into
+registers clocked only in its own cycle, and the code is formed as in a SAR
+register, so the adder and the used-step register are gone (52 to 41 flops).
+The logic alone (scripts/logic_power.py, kit-cell netlist, tt) went from 225.3
+to 69.2 uW, and the power bench gives 68.4 uW for the logic at tt.
+
 ## 2 Netlists
 
 **Junction areas.** The kit's sg13_lv and sg13_hv subcircuits compute as, ad,
@@ -77,16 +96,34 @@ convert deck now ramps the supplies, references and inputs from 0 V in 1 ns
 before the first clock edge, so the operating point is trivial and the pump
 starts discharged, as after a real power-up.
 
-## 7 Whole circuit
+**Window search ran the fourteen drivers for nothing.** In the window search no
+step moves after sampling except the shift group, so the other twelve drivers
+only hold their plates at vcm. spice/cdac_held.spice reduces them to their three
+plate switches at the held gate levels and the capture devices that load up and
+dn (spice/dac_driver_held.spice). A paired window run at slow, -20 C gave
+thresholds of +1.7941 and -1.7915 mV against +1.7940 and -1.7931 mV with whole
+drivers, and 1.3 instead of 4.3 minutes. The sfdr bench uses the same array.
+The decision, convert, power, startup, stress, dac_settle and capture benches
+keep whole drivers.
 
-**Early termination lost at fast.** At fast (1.32 V, 85 C) the inputs at -32,
--16, +4 and +8 LSB, whose residue is zero at one comparison, took all eight
-comparisons and gave codes one off (223, 239, 261 and 265 for 224, 240, 260
-and 264), so the largest error after the fit was 1.04 LSB against 0.09 LSB at
-tt (convert at fast and tt, schematic). Both latches decided the same way with
-no residue, although the window bench gives 3.98 mV at fast. The cause is not
-yet found; the top-plate common mode and the latch kickback during a real
-conversion differ from the window bench, and both are the first suspects.
+**Power deck without an operating point.** With the new logic the power deck
+(DC supplies, boost rail preset by .ic) found no operating point and fell back
+to a transient one, which left the pump off its preset and read the pump at
+229 uW. The deck now ramps its supplies from 0 V like the convert deck, keeps
+the rail preset, and measures three frames after one settling frame: 327.4 uW
+in all at tt, the pump 113.7 uW (power, tt, schematic).
+
+**Power parts named after a bench source.** The split of the supply by block
+named the clock buffers' part clock_uw, the name of the bench clock source's
+figure, so the buffers were counted twice in a first run (473.9 uW). The part
+is now clock_buffers_uw, and the bench fails if two figures share a name.
+
+**xtrtol paired at tt.** With set xtrtol=7 in the convert deck the tt run took
+19.3 instead of 35.8 minutes (both on a loaded machine). The twelve test codes
+were the same, one fit conversion gave 488 against 489, and the largest error
+after the fit was 0.705 against 0.662 LSB, within a tenth of the margin to
+1.25 LSB. It is not adopted, because it has not been paired at slow and fast,
+where the pump's isolation-well diode stalled the time step before.
 
 ## 4 DAC driver
 
@@ -139,6 +176,22 @@ threshold search stopped at reltol 1e-3 at slow, -20 C. The deck is repeated
 once at reltol 1e-4, and the repeat is decided from the log because ngspice's
 exit status does not show the failure.
 
+**Cross PMOS offset came from its length.** Mismatch put on one device group at
+a time (scripts/detector_offset.py, detector alone on 2.6 pF loads at 0.34 V,
+slow, -20 C, 16 samples) gave 1.41 and 1.02 mV from the 2u/0.13u cross PMOS of
+latches A and B, as much as the input pair. Widening it barely helped, because
+at 0.13 um the spread is mostly in length. It is now 4u/0.25u. 4u/0.5u and
+3u/0.4u made the output-side counter capacitor dominate, turned the window
+negative (-11 mV at tt) and slowed a decision to 3.6 to 3.9 ns.
+
+**Cross NMOS offset at 85 C.** With the longer cross PMOS, the 1u/0.13u cross
+NMOS gave 1.54 and 1.14 mV at 85 C, more than the pair. It is now 3u/0.4u
+(0.71 and 0.72 mV), which also regenerates faster.
+
+**Smallest cap_cmim under its area rule.** A 1.14 um square cap_cmim is
+1.2996 um2, under the kit's 1.30 um2 (MIM.f). The load capacitors are 1.145 um
+wide at least.
+
 ## 6 Boost pump and sampling switches
 
 **Pump too slow, with high ripple.** The first pump settled in 382 ns with
@@ -181,3 +234,83 @@ pairs and the kickback onto the floating plates) must be adding to the pairs'
 own. Three samples had a threshold beyond the 8 mV ends of the coarse ramp, and
 the bench then gave no figure for them. The cause of the spread is not yet
 analysed.
+
+## 7 Whole circuit
+
+**Early termination lost at fast.** At fast (1.32 V, 85 C) the inputs at -32,
+-16, +4 and +8 LSB, whose residue is zero at one comparison, took all eight
+comparisons and gave codes one off (223, 239, 261 and 265 for 224, 240, 260
+and 264), so the largest error after the fit was 1.04 LSB against 0.09 LSB at
+tt (convert at fast and tt, schematic). Both latches decided the same way with
+no residue, although the window bench gives 3.98 mV at fast. The cause is not
+yet found; the top-plate common mode and the latch kickback during a real
+conversion differ from the window bench, and both are the first suspects.
+
+**Window moved by the decided plates at fast.** At fast (1.32 V, 85 C) the
+inputs at -32, -16, +4 and +8 LSB ended one code off after all eight
+comparisons (note above). A diagnostic copy of the convert deck at
+fast with those four inputs showed that the residue at the deciding comparison
+was within 0.8 mV of zero, inside the 3.98 mV window, and both latches still
+agreed, each time against the previous decision. The top-plate common mode rises
+by 28 mV within 0.4 ns of every latch clock edge, because the tails of both
+PMOS input pairs swing up and kick through the pairs' gate capacitance, and the
+difference swings by 1 to 2 mV while the latches decide. A window search at fast
+with the 64-unit group held decided (p plate on the ground switch, n plate on the
+vref switch, all other groups at vcm) gave thresholds of +3.90 and +0.73 mV,
+against +2.19 and -1.79 mV with every group at vcm: the window centre moved by
+2.1 mV and the width fell from 3.98 to 3.17 mV. The cause is the common-mode
+kick meeting unequal bottom-plate impedances (PMOS to vref, NMOS to ground, HV
+NMOS to vcm), whose time constants (0.1 to 0.5 ns) are as long as a decision at
+fast. The window bench keeps every plate at vcm and so never saw it. The fix is
+switches of equal on-resistance in every group, short against a decision,
+so that a common-mode kick returns the same way on both sides. It is not in
+yet. With the armed step enables in (section 9), the same four on-level
+inputs at fast ended early again at comparisons 4, 5, 7 and 6 (crossings run
+fast_convert_levels, largest error 0.65 LSB), so the stale decision's glitch on
+the next driver was part of the failure; the plate-state shift remains.
+
+## 8 Level detector layout
+
+**Supplies shorted by the ties.** The first layout placed substrate ties in the
+well row. The tie is now chosen by the kind of row.
+
+**Nodes shorted through a capacitor landing.** A Metal4 column crossed another
+node's capacitor landing, which shorted o1 and o2 of latch A. Landings are on
+Metal2.
+
+**Kit rules met in the drawing.** A 0.5 um ntap1 gave 0.98 um of nBuLay (NBL.a),
+0.29 um via pads had too little area (M1.d), and close pads on 0.2 um tracks
+left notches (M3.b). The ntap1 is 1 x 1 um, pads are 0.31 um and Metal3 tracks
+are 0.38 um on a 0.6 um pitch.
+
+**Thresholds moved by unequal wiring.** The first channel-routed layout left
+0.1 to 0.3 fF between p1 and p2 and between o1 and o2, which moved the
+thresholds by more than 10 mV, because the window itself comes from about
+0.3 fF of skew (about 28 mV per fF at tt). Each latch is now drawn as two
+mirror-image halves whose crossings are compensated layer by layer, which
+matches the two sides within 0.04 fF.
+
+**Extracted latch too slow at slow.** The wiring still puts 14.6 fF on each
+integration node and 17.4 fF on each output node against about 2 fF of load
+capacitor. On the extracted netlist latch B never decides below at slow,
+-20 C, and both thresholds move by -5.8 mV at tt. The layout is not yet used in
+the converter's benches. A compact latch with short local wiring is needed.
+
+## 9 Step enables
+
+**An enable could capture the previous decision.** At slow, 1.0 V, -20 C the
+enable of the next step (AND of step select and clk, then a delay cell) crossed
+half the supply 834 ps after clk_core, before the stale decision had fallen
+(924 ps). The enables now come from spice/step_enables.spice, where an arming
+latch of kit cells is set while clk is high and both decisions are low. The
+enable_order bench gives a margin of 1066 ps at slow and 356 ps at fast.
+
+**A same-sign decision inside the clear never armed the enable.** When the new
+decision has the sign of the stale one and lands during the detector's clear
+pulse, the set-reset latch's set wins and the held output never falls, so the
+arming latch never set and the step's capacitor stayed at vcm while the logic
+counted it (a full-scale input gave code 511). The arming latch is now also set
+by the clock delayed through two delay cells, which comes 400 ps (slow) and
+365 ps (fast) after the slowest stale decision of the other sign has fallen
+(enable_order, schematic). The bench now holds a same-sign case at 0.85 V and
+fails when an enable never rises.
