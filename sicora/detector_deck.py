@@ -12,7 +12,7 @@ PERIOD      = 1 / 120e6
 EDGE        = 100e-12
 FIRST_EDGE  = 2e-9           # first rising edge of the bench clock
 LEAD_CYCLES = 1              # track from the start before the first frame
-FRAME       = 5              # cycles a frame: sample, evaluate, read, hold, track
+FRAME       = 5              # cycles a frame with one comparison: sample, evaluate, read, hold, track
 HOLD        = 1              # cycles from the read edge to the start of track
 LOGIC_DELAY = 0.4e-9         # logic outputs after their clock edge
 MAX_STEP    = 0.25e-9
@@ -29,29 +29,33 @@ OBSERVED    = ("clk", "topp", "topn", "ua", "da", "ub", "db")
 
 @dataclass
 class Frame:
-    """One sample and one evaluation: sampling instant, evaluating edge, read edge, next track."""
+    """One sample and its comparisons: sampling instant, last evaluating edge, its read edge, next track.
+
+    first_read is the read edge of comparison 1, which ends the first step's select.
+    """
     sample: float
     evaluate: float
     read: float
     track: float
+    first_read: float = None
 
 
 def edge(index):
     return FIRST_EDGE + index * PERIOD
 
 
-def frames(count):
+def frames(count, comparisons=1):
     result = []
     for number in range(count):
-        rise = edge(LEAD_CYCLES + FRAME * number)
-        read = rise + 1.5 * PERIOD
-        result.append(Frame(sample=rise + PERIOD / 2, evaluate=rise + PERIOD, read=read,
-                            track=read + HOLD * PERIOD + LOGIC_DELAY))
+        rise = edge(LEAD_CYCLES + (FRAME + comparisons - 1) * number)
+        read = rise + (comparisons + 0.5) * PERIOD
+        result.append(Frame(sample=rise + PERIOD / 2, evaluate=rise + comparisons * PERIOD, read=read,
+                            track=read + HOLD * PERIOD + LOGIC_DELAY, first_read=rise + 1.5 * PERIOD))
     return result
 
 
-def stop_time(count):
-    return frames(count)[-1].read + 0.5e-9
+def stop_time(count, comparisons=1):
+    return frames(count, comparisons)[-1].read + 0.5e-9
 
 
 # ----------------------------------------------------------------- sources
@@ -70,49 +74,71 @@ def steps(changes, vdd):
     return points
 
 
-def track_changes(count):
+def track_changes(frame_list):
     """Track through the lead, then in the last cycles of every frame."""
     changes = [(0.0, 1)]
-    for frame in frames(count):
+    for frame in frame_list:
         changes += [(frame.sample + LOGIC_DELAY, 0), (frame.track, 1)]
     return changes
 
 
-def enable_changes(count):
+def enable_changes(frame_list):
     changes = [(0.0, 0)]
-    for frame in frames(count):
+    for frame in frame_list:
         changes += [(frame.sample + LOGIC_DELAY, 1), (frame.read + LOGIC_DELAY, 0)]
     return changes
 
 
-def staircase(levels):
+def select_changes(frame_list, step):
+    """Step 1 is selected from the sampling edge to the first read, step 2 from there to the second."""
+    changes = [(0.0, 0)]
+    for frame in frame_list:
+        start, end = ((frame.sample, frame.first_read) if step == 1
+                      else (frame.first_read, frame.first_read + PERIOD))
+        changes += [(start + LOGIC_DELAY, 1), (end + LOGIC_DELAY, 0)]
+    return changes
+
+
+def staircase(levels, frame_list):
     """Differential input of each frame, stepped as the track phase before it starts."""
     points = [(0.0, levels[0])]
-    for frame, level in zip(frames(len(levels)), levels[1:]):
+    for frame, level in zip(frame_list, levels[1:]):
         points += [(frame.track, points[-1][1]), (frame.track + EDGE, level)]
     return points
 
 
 # ----------------------------------------------------------------- deck
-def deck(setup, levels, title, data_file, reltol=RELTOL[0], array="cdac"):
-    """Detector on its DAC, sampled through both switches; one level and one evaluation a frame.
+def deck(setup, levels, title, data_file, reltol=RELTOL[0], array="cdac", comparisons=1):
+    """Detector on its DAC, sampled through both switches; one level a frame.
 
-    The step enables stay low, so the array holds each sample and the next track
-    phase starts from the shifted level alone. The drivers still load up and dn.
-    In the held array every driver but the shift group's is reduced to the devices
-    that hold its plate, so only the shift group keeps its enable.
+    With one comparison the step enables stay low, so the array holds each sample
+    and the next track phase starts from the shifted level alone. The drivers
+    still load up and dn. In the held array every driver but the shift group's is
+    reduced to the devices that hold its plate, so only the shift group keeps its
+    enable. With two comparisons the step enables come from the top level's
+    gates, so the first decision moves step 1 and the second compares the residue.
     """
     vdd = setup.corner["vdd"]
     count = len(levels)
-    plus = [(t, INPUT_CM + v / 2) for t, v in staircase(levels)]
-    minus = [(t, INPUT_CM - v / 2) for t, v in staircase(levels)]
+    frame_list = frames(count, comparisons)
+    plus = [(t, INPUT_CM + v / 2) for t, v in staircase(levels, frame_list)]
+    minus = [(t, INPUT_CM - v / 2) for t, v in staircase(levels, frame_list)]
     high = PERIOD / 2 - EDGE
     held = array != "cdac"
     enables = []
-    steps_used = [SHIFT_STEP] if held else range(1, 8)
-    for k in steps_used:
-        enables += [f"ven{k} en{k}_l 0 0",
-                    f"xen{k} en{k} en{k}_l vdd vss sg13g2_dlygate4sd3_1"]
+    if comparisons == 2:
+        if held:
+            raise ValueError("a step moves after sampling, so every driver must be whole")
+        for step in (1, 2):
+            enables.append(f"vsel{step} sel{step} 0 {pwl(steps(select_changes(frame_list, step), vdd))}")
+        enables.append("xenables clk_logic up_a dn_a sel1 sel2 vss vss vss vss vss "
+                       "en1 en2 en3 en4 en5 en6 en7 vdd vss step_enables")
+        steps_used = range(1, 8)
+    else:
+        steps_used = [SHIFT_STEP] if held else range(1, 8)
+        for k in steps_used:
+            enables += [f"ven{k} en{k}_l 0 0",
+                        f"xen{k} en{k} en{k}_l vdd vss sg13g2_dlygate4sd3_1"]
     enable_nodes = " ".join(f"en{k}" if k in steps_used else "vss" for k in range(1, 8))
 
     lines = [
@@ -121,6 +147,7 @@ def deck(setup, levels, title, data_file, reltol=RELTOL[0], array="cdac"):
         f".include {STDCELL_SPICE}",
         setup.netlist,
         *([f".include {ROOT / 'spice' / 'dac_driver_held.spice'}"] if held else []),
+        *([f".include {ROOT / 'spice' / 'step_enables.spice'}"] if comparisons == 2 else []),
         f".include {ROOT / 'spice' / (array + '.spice')}",
         "",
         "* ------------------------------------------------------------ supplies",
@@ -145,9 +172,9 @@ def deck(setup, levels, title, data_file, reltol=RELTOL[0], array="cdac"):
         f"rinn inn_src vinn {SOURCE_OHMS}",
         "",
         "* ------------------------------------------------------------ logic outputs",
-        f"vtrk trk_l 0 {pwl(steps(track_changes(count), vdd))}",
+        f"vtrk trk_l 0 {pwl(steps(track_changes(frame_list), vdd))}",
         "xtrkbuf trk trk_l vdd vss sg13g2_buf_8",
-        f"vcmp cmp_en_l 0 {pwl(steps(enable_changes(count), vdd))}",
+        f"vcmp cmp_en_l 0 {pwl(steps(enable_changes(frame_list), vdd))}",
         "xcmpbuf cmp_en cmp_en_l vdd vss sg13g2_buf_1",
         *enables,
         "",
@@ -172,7 +199,7 @@ def deck(setup, levels, title, data_file, reltol=RELTOL[0], array="cdac"):
         "set num_threads=1",
         f"option method=gear reltol={reltol:g}",
         "save " + " ".join(f"v({node})" for node in OBSERVED),
-        f"tran 20p {stop_time(count):.6e} 0 {MAX_STEP:.3e}",
+        f"tran 20p {stop_time(count, comparisons):.6e} 0 {MAX_STEP:.3e}",
         "rusage time totiter traniter tranpoints tranaccept tranrejected",
         "set wr_singlescale",
         f"wrdata {data_file} " + " ".join(f"v({node})" for node in OBSERVED),
@@ -195,25 +222,26 @@ class Run:
     frames: list
 
 
-def simulate(setup, levels_mv, name, array="cdac"):
-    """One deck: sample each level, evaluate once, and read the held decisions."""
+def simulate(setup, levels_mv, name, array="cdac", comparisons=1):
+    """One deck: sample each level, compare, and read the held decisions of the last comparison."""
     data = f"{name}.dat"
     levels = [level * 1e-3 for level in levels_mv]
+    title = f"level detector {name}"
 
     # The pump's isolation-well diode can stall the time step at the looser
     # tolerance, so such a run is repeated once at the tighter one.
     try:
-        figures = run(deck(setup, levels, f"level detector {name}", data, array=array), name)
+        figures = run(deck(setup, levels, title, data, array=array, comparisons=comparisons), name)
     except SimulationError:
         if not stalled(workdir() / f"{name}.log"):
             raise
         print(f"# {name}: time step stalled, repeated at reltol={RELTOL[1]:g}", file=sys.stderr)
-        figures = run(deck(setup, levels, f"level detector {name}", data, RELTOL[1], array), name)
+        figures = run(deck(setup, levels, title, data, RELTOL[1], array, comparisons), name)
     if figures.get("bench_done") != 1:
         raise SimulationError(f"{name}: deck did not finish")
     times, columns = detector.columns(read_wrdata(workdir() / data), len(OBSERVED))
     waves = dict(zip(OBSERVED, columns))
-    frame_list = frames(len(levels_mv))
+    frame_list = frames(len(levels_mv), comparisons)
     sampled, flags = decisions(times, waves, frame_list, setup.corner["vdd"])
     return Run(list(levels_mv), sampled, flags, times, waves, frame_list)
 
@@ -253,12 +281,12 @@ def fine_levels(brackets, slope, offset, count):
     return levels
 
 
-def search(setup, coarse_mv, fine_count, array="cdac"):
+def search(setup, coarse_mv, fine_count, array="cdac", comparisons=1, prefix=""):
     """Both thresholds: a coarse ramp, extended where a threshold lies beyond it, then a fine one."""
-    runs = [simulate(setup, coarse_mv, "coarse", array)]
+    runs = [simulate(setup, coarse_mv, f"{prefix}coarse", array, comparisons)]
     for side in detector.sides_beyond(runs[0].sampled_mv, runs[0].flags["ua"], runs[0].flags["db"]):
-        name = f"coarse_{'up' if side > 0 else 'down'}"
-        runs.append(simulate(setup, extension(coarse_mv, side), name, array))
+        extended = f"{prefix}coarse_{'up' if side > 0 else 'down'}"
+        runs.append(simulate(setup, extension(coarse_mv, side), extended, array, comparisons))
     source = [level for run in runs for level in run.source_mv]
     sampled = [level for run in runs for level in run.sampled_mv]
     above_a = [flag for run in runs for flag in run.flags["ua"]]
@@ -267,7 +295,8 @@ def search(setup, coarse_mv, fine_count, array="cdac"):
     slope, offset = detector.line_fit(source, sampled)
     first = detector.window(sampled, above_a, below_b)
     brackets = [first["thr_a"][1:], first["thr_b"][1:]]
-    fine = simulate(setup, fine_levels(brackets, slope, offset, fine_count), "fine", array)
+    fine = simulate(setup, fine_levels(brackets, slope, offset, fine_count), f"{prefix}fine", array,
+                    comparisons)
 
     result = detector.window(sampled + fine.sampled_mv, above_a + fine.flags["ua"],
                              below_b + fine.flags["db"])

@@ -251,7 +251,7 @@ def test_missing_file_fails():
 
 # ----------------------------------------------------------------- stimulus
 def test_staircase_steps_at_each_track_start():
-    points = detector_deck.staircase([-1e-3, 2e-3])
+    points = detector_deck.staircase([-1e-3, 2e-3], detector_deck.frames(2))
     frame = detector_deck.frames(2)[0]
     assert points[0] == (0.0, -1e-3)
     assert points[-2] == (frame.track, -1e-3)

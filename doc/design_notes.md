@@ -269,6 +269,16 @@ inputs at fast ended early again at comparisons 4, 5, 7 and 6 (crossings run
 fast_convert_levels, largest error 0.65 LSB), so the stale decision's glitch on
 the next driver was part of the failure; the plate-state shift remains.
 
+**Window measured after a real step.** The step_window bench samples an input
+128 levels beyond zero, lets comparison 1 move step 1 through the top level's
+enable gates, and searches both thresholds at comparison 2. With the unscaled
+driver the window centre moved with the step's direction, by +2.42 and -2.39 mV
+at tt and by +3.05 and -2.89 mV at fast, while its width stayed 3.49 to 3.90 mV
+(step_window at tt and fast, sim, schematic). The nearer threshold thus lay
+0.67 mV (tt) and 1.10 mV (fast) past zero residue, so a residue on a level is
+decided as a bit and the conversion ends one level off. This is the plate-state
+shift of the note above, now with its own rows.
+
 ## 8 Level detector layout
 
 **Supplies shorted by the ties.** The first layout placed substrate ties in the
