@@ -49,6 +49,7 @@ def deck(setup, top, groups, start, stop):
 * the boost rail starts charged. Frame 0 lets the pump's flying capacitors and
 * the logic settle, and the three frames after it give the steady power.
 .ic v(xadc.vboost)={{2 * vdd - 0.1}}
+.options klu
 .tran 0.1n {stop:.4e}
 .control
 set num_threads=1

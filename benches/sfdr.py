@@ -63,6 +63,7 @@ rinn vinn_src vinn 50
 {sampling.sampler(pump=True, array="cdac_held")}
 * Pump preset near its running level; its start-up is timed by the startup bench.
 .ic v(vboost)={1.8 * vdd:.3f}
+.options klu
 
 * Trapezoidal at reltol 1e-3 runs 2.7 times faster than gear at 1e-4, and its held
 * samples agreed within 0.1 mV in a four-sample schematic run at slow, 85 C.
