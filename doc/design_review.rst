@@ -228,9 +228,9 @@ runs of one bench.
      - The leaf schematics were typed out by scripts as grids of labelled
        devices.
      - minor
-     - The detector's schematic is now the edited source and its generator
-       is gone. The driver, pump and switch are still typed out, and no bench
-       has become a plain deck yet.
+     - The schematics of the detector, the boost pump and the sampling
+       switch are now edited sources, and their generators are gone. The
+       driver is still typed out, and no bench has become a plain deck yet.
      - not covered by a run
    * - 15
      - A new decision of the same sign as the stale one lands inside the

@@ -1,210 +1,360 @@
-v {xschem version=3.4.4 file_version=1.2
-}
+v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {boost_pump: typed out by scripts/gen_sampling.py} 0 -400 0 0 0.4 0.4 {}
-T {Wire loads include the MIM bottom plates (about 8 aF/um2 to substrate).} 0 -350 0 0 0.3 0.3 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=clk}
-C {opin.sym} -400 40 0 0 {name=p2 lab=vboost}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=vss}
+T {boost_pump} -700 -700 0 0 0.8 0.8 {}
+T {Cross-coupled doubler that makes the boost rail vboost, near twice vdd, from the bit
+clock. The flying capacitors are driven in antiphase, and the transfer pair on each side
+passes the top plate that is low to vdd and the one that is high to vboost. The NMOS pair
+sits in an isolated p-well at vdd and the PMOS pair in an n-well at vboost, so no transfer
+device sees more than vdd between any two terminals once the rail is up.} -700 -600 0 0 0.25 0.25 {}
+T {Ports} -700 -200 0 0 0.4 0.4 {}
+C {ipin.sym} -600 -100 0 0 {name=p1 lab=clk}
+C {opin.sym} -600 -50 0 0 {name=p2 lab=vboost}
+C {iopin.sym} -600 0 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -600 50 0 0 {name=p4 lab=vss}
+T {Clock phases} -60 -130 0 0 0.4 0.4 {}
+T {two inverters split clk into c1 and c2, and two drivers swing the flying capacitors' bottom plates
+ba and bb} -60 -95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MC1P w=1.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {MC1P: input stage, light load on clk} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MC1N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l5 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 620 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {MC1N: input stage} 660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MC2P w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 1220 30 0 0 {name=l11 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 1220 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {MC2P: second phase, fan-out 4 into MDA} 1260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MC2N w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l13 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 1780 0 0 0 {name=l14 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 1820 30 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {MC2N: second phase} 1860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MDAP w=12.0u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2380 0 0 0 {name=l18 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 2420 30 0 0 {name=l19 sig_type=std_logic lab=ba}
-C {lab_pin.sym} 2420 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {MDAP: drives 2 pF flying cap A in about 0.4 ns} 2460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MDAN w=6.0u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 0 {name=l21 sig_type=std_logic lab=ba}
-C {lab_pin.sym} 2980 0 0 0 {name=l22 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 3020 30 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {MDAN: drives flying cap A} 3060 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MDBP w=12.0u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 0 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 250 0 0 {name=l26 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 20 280 0 0 {name=l27 sig_type=std_logic lab=bb}
-C {lab_pin.sym} 20 250 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {MDBP: drives flying cap B} 60 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MDBN w=6.0u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 220 0 0 {name=l29 sig_type=std_logic lab=bb}
-C {lab_pin.sym} 580 250 0 0 {name=l30 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 620 280 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 250 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {MDBN: drives flying cap B} 660 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=CFA model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 220 0 0 {name=l33 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 1200 280 0 0 {name=l34 sig_type=std_logic lab=ba}
-T {CFA: 2.0 pF: a quarter of the reservoir a cycle, start-up under 300 ns at slow} 1260 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 250 0 0 {name=CFB model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 220 0 0 {name=l35 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 1800 280 0 0 {name=l36 sig_type=std_logic lab=bb}
-T {CFB: 2.0 pF, matches CFA} 1860 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 250 0 0 {name=MNA w=4.0u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 220 0 0 {name=l37 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 2380 250 0 0 {name=l38 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 2420 280 0 0 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 250 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {MNA: LV in the isolated p-well at vdd: Vgs = vdd, no body effect} 2460 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 250 0 0 {name=MNB w=4.0u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 220 0 0 {name=l41 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 2980 250 0 0 {name=l42 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 3020 280 0 0 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3020 250 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {MNB: LV in the isolated p-well at vdd} 3060 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPA w=8.0u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 0 {name=l45 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} -20 500 0 0 {name=l46 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 20 530 0 0 {name=l47 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 20 500 0 0 {name=l48 sig_type=std_logic lab=vboost}
-T {MPA: LV, n-well at vboost; its junction also clamps ta at start-up} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPB w=8.0u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 470 0 0 {name=l49 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 580 500 0 0 {name=l50 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 620 530 0 0 {name=l51 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 620 500 0 0 {name=l52 sig_type=std_logic lab=vboost}
-T {MPB: LV, n-well at vboost} 660 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 1200 500 0 0 {name=DISO model=isolbox l=10.0u w=10.0u spiceprefix=X}
-C {lab_pin.sym} 1200 440 0 0 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1200 500 0 0 {name=l54 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 1200 560 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {DISO: isolated p-well of MNA and MNB, n-ring at vboost} 1260 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 500 0 0 {name=CR1 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 470 0 0 {name=l56 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 1800 530 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {CR1: reservoir, 1.35 pF each} 1860 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 500 0 0 {name=CR2 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 470 0 0 {name=l58 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 2400 530 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {CR2: reservoir} 2460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 500 0 0 {name=CR3 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 470 0 0 {name=l60 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 3000 530 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {CR3: reservoir} 3060 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 750 0 0 {name=CR4 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 720 0 0 {name=l62 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 0 780 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {CR4: reservoir} 60 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=CR5 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 720 0 0 {name=l64 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 600 780 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {CR5: reservoir} 660 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 750 0 0 {name=CR6 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 720 0 0 {name=l66 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 1200 780 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {CR6: reservoir} 1260 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 750 0 0 {name=MR1 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 720 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1780 750 0 0 {name=l69 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 1820 780 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 750 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {MR1: thick-oxide gate cap, about 1.8 pF: 26 pF in all keeps the vcm gate burst under 50 mV} 1860 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 750 0 0 {name=MR2 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 720 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2380 750 0 0 {name=l73 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 2420 780 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2420 750 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {MR2: thick-oxide reservoir} 2460 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 750 0 0 {name=MR3 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 720 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2980 750 0 0 {name=l77 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 3020 780 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 750 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {MR3: thick-oxide reservoir} 3060 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MR4 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 1000 0 0 {name=l81 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 20 1030 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1000 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {MR4: thick-oxide reservoir} 60 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MR5 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 970 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 1000 0 0 {name=l85 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 620 1030 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1000 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {MR5: thick-oxide reservoir} 660 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=MR6 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 1000 0 0 {name=l89 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 1220 1030 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1000 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {MR6: thick-oxide reservoir} 1260 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1000 0 0 {name=MR7 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1780 1000 0 0 {name=l93 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 1820 1030 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 1000 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {MR7: thick-oxide reservoir} 1860 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1000 0 0 {name=MR8 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 970 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2380 1000 0 0 {name=l97 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 2420 1030 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2420 1000 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {MR8: thick-oxide reservoir} 2460 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1000 0 0 {name=MR9 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 970 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2980 1000 0 0 {name=l101 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 3020 1030 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 1000 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {MR9: thick-oxide reservoir} 3060 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1250 0 0 {name=MR10 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1220 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 1250 0 0 {name=l105 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 20 1280 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1250 0 0 {name=l107 sig_type=std_logic lab=vss}
-T {MR10: thick-oxide reservoir} 60 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=CW1 model=cparasitic C=1.0f spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l108 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 0 1530 0 0 {name=l109 sig_type=std_logic lab=vss}
-T {estimated wire load of c1} 20 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=CW2 model=cparasitic C=2.0f spiceprefix=X}
-C {lab_pin.sym} 200 1470 0 0 {name=l110 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 200 1530 0 0 {name=l111 sig_type=std_logic lab=vss}
-T {estimated wire load of c2} 220 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1500 0 0 {name=CW3 model=cparasitic C=14.0f spiceprefix=X}
-C {lab_pin.sym} 400 1470 0 0 {name=l112 sig_type=std_logic lab=ba}
-C {lab_pin.sym} 400 1530 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {estimated wire load of ba} 420 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=CW4 model=cparasitic C=14.0f spiceprefix=X}
-C {lab_pin.sym} 600 1470 0 0 {name=l114 sig_type=std_logic lab=bb}
-C {lab_pin.sym} 600 1530 0 0 {name=l115 sig_type=std_logic lab=vss}
-T {estimated wire load of bb} 620 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1500 0 0 {name=CW5 model=cparasitic C=5.0f spiceprefix=X}
-C {lab_pin.sym} 800 1470 0 0 {name=l116 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 800 1530 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {estimated wire load of ta} 820 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 1500 0 0 {name=CW6 model=cparasitic C=5.0f spiceprefix=X}
-C {lab_pin.sym} 1000 1470 0 0 {name=l118 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 1000 1530 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {estimated wire load of tb} 1020 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=CW7 model=cparasitic C=30.0f spiceprefix=X}
-C {lab_pin.sym} 1200 1470 0 0 {name=l120 sig_type=std_logic lab=vboost}
-C {lab_pin.sym} 1200 1530 0 0 {name=l121 sig_type=std_logic lab=vss}
-T {estimated wire load of vboost} 1220 1540 0 0 0.2 0.2 {}
+N 20 -30 20 -60 {lab=vdd}
+C {lab_pin.sym} 20 -60 0 0 {name=l1 sig_type=std_logic lab=vdd}
+N 20 30 20 60 {lab=c1}
+C {lab_pin.sym} 20 60 0 0 {name=l2 sig_type=std_logic lab=c1}
+N -20 0 -60 0 {lab=clk}
+C {lab_pin.sym} -60 0 0 0 {name=l3 sig_type=std_logic lab=clk}
+N 20 0 60 0 {lab=vdd}
+C {lab_pin.sym} 60 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {1u/0.13u: first inverter, light load on clk} -60 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 0 0 0 {name=MC1N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 460 -30 460 -60 {lab=c1}
+C {lab_pin.sym} 460 -60 0 0 {name=l5 sig_type=std_logic lab=c1}
+N 460 30 460 60 {lab=vss}
+C {lab_pin.sym} 460 60 0 0 {name=l6 sig_type=std_logic lab=vss}
+N 420 0 380 0 {lab=clk}
+C {lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=clk}
+N 460 0 500 0 {lab=vss}
+C {lab_pin.sym} 500 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {0.5u/0.13u: first inverter} 380 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 0 0 0 {name=MC2P w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 900 -30 900 -60 {lab=vdd}
+C {lab_pin.sym} 900 -60 0 0 {name=l9 sig_type=std_logic lab=vdd}
+N 900 30 900 60 {lab=c2}
+C {lab_pin.sym} 900 60 0 0 {name=l10 sig_type=std_logic lab=c2}
+N 860 0 820 0 {lab=c1}
+C {lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=c1}
+N 900 0 940 0 {lab=vdd}
+C {lab_pin.sym} 940 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {3u/0.13u: second phase, fan-out of about 4
+into MDAP and MDAN} 820 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 0 0 0 {name=MC2N w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1340 -30 1340 -60 {lab=c2}
+C {lab_pin.sym} 1340 -60 0 0 {name=l13 sig_type=std_logic lab=c2}
+N 1340 30 1340 60 {lab=vss}
+C {lab_pin.sym} 1340 60 0 0 {name=l14 sig_type=std_logic lab=vss}
+N 1300 0 1260 0 {lab=c1}
+C {lab_pin.sym} 1260 0 0 0 {name=l15 sig_type=std_logic lab=c1}
+N 1340 0 1380 0 {lab=vss}
+C {lab_pin.sym} 1380 0 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {1.5u/0.13u: second phase} 1260 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=MDAP w=12.0u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 310 20 280 {lab=vdd}
+C {lab_pin.sym} 20 280 0 0 {name=l17 sig_type=std_logic lab=vdd}
+N 20 370 20 400 {lab=ba}
+C {lab_pin.sym} 20 400 0 0 {name=l18 sig_type=std_logic lab=ba}
+N -20 340 -60 340 {lab=c2}
+C {lab_pin.sym} -60 340 0 0 {name=l19 sig_type=std_logic lab=c2}
+N 20 340 60 340 {lab=vdd}
+C {lab_pin.sym} 60 340 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {12u/0.13u, 3 fingers: swings the 2 pF bottom
+plate ba in about 0.4 ns} -60 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 340 0 0 {name=MDAN w=6.0u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 460 310 460 280 {lab=ba}
+C {lab_pin.sym} 460 280 0 0 {name=l21 sig_type=std_logic lab=ba}
+N 460 370 460 400 {lab=vss}
+C {lab_pin.sym} 460 400 0 0 {name=l22 sig_type=std_logic lab=vss}
+N 420 340 380 340 {lab=c2}
+C {lab_pin.sym} 380 340 0 0 {name=l23 sig_type=std_logic lab=c2}
+N 460 340 500 340 {lab=vss}
+C {lab_pin.sym} 500 340 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {6u/0.13u, 2 fingers: pulls ba down as fast
+as MDAP pulls it up} 380 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 340 0 0 {name=MDBP w=12.0u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 900 310 900 280 {lab=vdd}
+C {lab_pin.sym} 900 280 0 0 {name=l25 sig_type=std_logic lab=vdd}
+N 900 370 900 400 {lab=bb}
+C {lab_pin.sym} 900 400 0 0 {name=l26 sig_type=std_logic lab=bb}
+N 860 340 820 340 {lab=c1}
+C {lab_pin.sym} 820 340 0 0 {name=l27 sig_type=std_logic lab=c1}
+N 900 340 940 340 {lab=vdd}
+C {lab_pin.sym} 940 340 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {12u/0.13u, 3 fingers: as MDAP, for bb} 820 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 340 0 0 {name=MDBN w=6.0u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1340 310 1340 280 {lab=bb}
+C {lab_pin.sym} 1340 280 0 0 {name=l29 sig_type=std_logic lab=bb}
+N 1340 370 1340 400 {lab=vss}
+C {lab_pin.sym} 1340 400 0 0 {name=l30 sig_type=std_logic lab=vss}
+N 1300 340 1260 340 {lab=c1}
+C {lab_pin.sym} 1260 340 0 0 {name=l31 sig_type=std_logic lab=c1}
+N 1340 340 1380 340 {lab=vss}
+C {lab_pin.sym} 1380 340 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {6u/0.13u, 2 fingers: as MDAN, for bb} 1260 430 0 0 0.15 0.15 {}
+T {Flying capacitors} 2140 -130 0 0 0.4 0.4 {}
+T {ta and tb swing between vdd and twice vdd} 2140 -95 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CFA model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
+N 2200 -30 2200 -60 {lab=ta}
+C {lab_pin.sym} 2200 -60 0 0 {name=l33 sig_type=std_logic lab=ta}
+N 2200 30 2200 60 {lab=ba}
+C {lab_pin.sym} 2200 60 0 0 {name=l34 sig_type=std_logic lab=ba}
+T {36u x 36u, 2.0 pF: a quarter of the
+reservoir's charge a cycle, so the rail
+starts within 300 ns at slow} 2140 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2640 0 0 0 {name=CFB model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
+N 2640 -30 2640 -60 {lab=tb}
+C {lab_pin.sym} 2640 -60 0 0 {name=l35 sig_type=std_logic lab=tb}
+N 2640 30 2640 60 {lab=bb}
+C {lab_pin.sym} 2640 60 0 0 {name=l36 sig_type=std_logic lab=bb}
+T {36u x 36u, 2.0 pF: matches CFA} 2580 90 0 0 0.15 0.15 {}
+T {Transfer devices} 3340 -130 0 0 0.4 0.4 {}
+T {cross-coupled LV pairs in isolated wells} 3340 -95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=MNA w=4.0u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3420 -30 3420 -60 {lab=ta}
+C {lab_pin.sym} 3420 -60 0 0 {name=l37 sig_type=std_logic lab=ta}
+N 3420 30 3420 60 {lab=vdd}
+C {lab_pin.sym} 3420 60 0 0 {name=l38 sig_type=std_logic lab=vdd}
+N 3380 0 3340 0 {lab=tb}
+C {lab_pin.sym} 3340 0 0 0 {name=l39 sig_type=std_logic lab=tb}
+N 3420 0 3460 0 {lab=vdd}
+C {lab_pin.sym} 3460 0 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {4u/0.13u, 2 fingers: LV in the isolated
+p-well at vdd, so Vgs reaches vdd with no
+body effect} 3340 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 0 0 0 {name=MNB w=4.0u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3860 -30 3860 -60 {lab=tb}
+C {lab_pin.sym} 3860 -60 0 0 {name=l41 sig_type=std_logic lab=tb}
+N 3860 30 3860 60 {lab=vdd}
+C {lab_pin.sym} 3860 60 0 0 {name=l42 sig_type=std_logic lab=vdd}
+N 3820 0 3780 0 {lab=ta}
+C {lab_pin.sym} 3780 0 0 0 {name=l43 sig_type=std_logic lab=ta}
+N 3860 0 3900 0 {lab=vdd}
+C {lab_pin.sym} 3900 0 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {4u/0.13u, 2 fingers: as MNA} 3780 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4280 0 0 0 {name=MPA w=8.0u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4300 -30 4300 -60 {lab=vboost}
+C {lab_pin.sym} 4300 -60 0 0 {name=l45 sig_type=std_logic lab=vboost}
+N 4300 30 4300 60 {lab=ta}
+C {lab_pin.sym} 4300 60 0 0 {name=l46 sig_type=std_logic lab=ta}
+N 4260 0 4220 0 {lab=tb}
+C {lab_pin.sym} 4220 0 0 0 {name=l47 sig_type=std_logic lab=tb}
+N 4300 0 4340 0 {lab=vboost}
+C {lab_pin.sym} 4340 0 0 1 {name=l48 sig_type=std_logic lab=vboost}
+T {8u/0.13u, 2 fingers: twice MNA for the hole
+mobility; its n-well at vboost also clamps
+ta at start-up} 4220 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4720 0 0 0 {name=MPB w=8.0u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4740 -30 4740 -60 {lab=vboost}
+C {lab_pin.sym} 4740 -60 0 0 {name=l49 sig_type=std_logic lab=vboost}
+N 4740 30 4740 60 {lab=tb}
+C {lab_pin.sym} 4740 60 0 0 {name=l50 sig_type=std_logic lab=tb}
+N 4700 0 4660 0 {lab=ta}
+C {lab_pin.sym} 4660 0 0 0 {name=l51 sig_type=std_logic lab=ta}
+N 4740 0 4780 0 {lab=vboost}
+C {lab_pin.sym} 4780 0 0 1 {name=l52 sig_type=std_logic lab=vboost}
+T {8u/0.13u, 2 fingers: as MPA} 4660 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/isolbox.sym} 3400 340 0 0 {name=DISO model=isolbox l=10.0u w=10.0u spiceprefix=X}
+N 3400 280 3400 250 {lab=vdd}
+C {lab_pin.sym} 3400 250 0 0 {name=l53 sig_type=std_logic lab=vdd}
+N 3400 340 3440 340 {lab=vboost}
+C {lab_pin.sym} 3440 340 0 1 {name=l54 sig_type=std_logic lab=vboost}
+N 3400 400 3400 430 {lab=vss}
+C {lab_pin.sym} 3400 430 0 0 {name=l55 sig_type=std_logic lab=vss}
+T {10u x 10u: isolated p-well of MNA and MNB} 3340 430 0 0 0.15 0.15 {}
+T {Reservoir} -60 970 0 0 0.4 0.4 {}
+T {the capacity of the boost rail: six MIM capacitors and ten thick-oxide NMOS gates} -60 1005 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=CR1 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+N 0 1070 0 1040 {lab=vboost}
+C {lab_pin.sym} 0 1040 0 0 {name=l56 sig_type=std_logic lab=vboost}
+N 0 1130 0 1160 {lab=vss}
+C {lab_pin.sym} 0 1160 0 0 {name=l57 sig_type=std_logic lab=vss}
+T {30u x 30u, 1.35 pF: MIM share of the
+reservoir} -60 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 440 1100 0 0 {name=CR2 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+N 440 1070 440 1040 {lab=vboost}
+C {lab_pin.sym} 440 1040 0 0 {name=l58 sig_type=std_logic lab=vboost}
+N 440 1130 440 1160 {lab=vss}
+C {lab_pin.sym} 440 1160 0 0 {name=l59 sig_type=std_logic lab=vss}
+T {30u x 30u: as CR1} 380 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 880 1100 0 0 {name=CR3 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+N 880 1070 880 1040 {lab=vboost}
+C {lab_pin.sym} 880 1040 0 0 {name=l60 sig_type=std_logic lab=vboost}
+N 880 1130 880 1160 {lab=vss}
+C {lab_pin.sym} 880 1160 0 0 {name=l61 sig_type=std_logic lab=vss}
+T {30u x 30u: as CR1} 820 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1320 1100 0 0 {name=CR4 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+N 1320 1070 1320 1040 {lab=vboost}
+C {lab_pin.sym} 1320 1040 0 0 {name=l62 sig_type=std_logic lab=vboost}
+N 1320 1130 1320 1160 {lab=vss}
+C {lab_pin.sym} 1320 1160 0 0 {name=l63 sig_type=std_logic lab=vss}
+T {30u x 30u: as CR1} 1260 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1440 0 0 {name=CR5 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+N 0 1410 0 1380 {lab=vboost}
+C {lab_pin.sym} 0 1380 0 0 {name=l64 sig_type=std_logic lab=vboost}
+N 0 1470 0 1500 {lab=vss}
+C {lab_pin.sym} 0 1500 0 0 {name=l65 sig_type=std_logic lab=vss}
+T {30u x 30u: as CR1} -60 1530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 440 1440 0 0 {name=CR6 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+N 440 1410 440 1380 {lab=vboost}
+C {lab_pin.sym} 440 1380 0 0 {name=l66 sig_type=std_logic lab=vboost}
+N 440 1470 440 1500 {lab=vss}
+C {lab_pin.sym} 440 1500 0 0 {name=l67 sig_type=std_logic lab=vss}
+T {30u x 30u: as CR1} 380 1530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 1440 0 0 {name=MR1 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 900 1410 900 1380 {lab=vss}
+C {lab_pin.sym} 900 1380 0 0 {name=l68 sig_type=std_logic lab=vss}
+N 900 1470 900 1500 {lab=vss}
+C {lab_pin.sym} 900 1500 0 0 {name=l69 sig_type=std_logic lab=vss}
+N 860 1440 820 1440 {lab=vboost}
+C {lab_pin.sym} 820 1440 0 0 {name=l70 sig_type=std_logic lab=vboost}
+N 900 1440 940 1440 {lab=vss}
+C {lab_pin.sym} 940 1440 0 1 {name=l71 sig_type=std_logic lab=vss}
+T {40u/10u, 4 fingers, about 1.8 pF of thick-
+oxide gate: the reservoir (26 pF in all)
+holds the burst of fourteen vcm gates under
+50 mV} 820 1530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 1440 0 0 {name=MR2 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1340 1410 1340 1380 {lab=vss}
+C {lab_pin.sym} 1340 1380 0 0 {name=l72 sig_type=std_logic lab=vss}
+N 1340 1470 1340 1500 {lab=vss}
+C {lab_pin.sym} 1340 1500 0 0 {name=l73 sig_type=std_logic lab=vss}
+N 1300 1440 1260 1440 {lab=vboost}
+C {lab_pin.sym} 1260 1440 0 0 {name=l74 sig_type=std_logic lab=vboost}
+N 1340 1440 1380 1440 {lab=vss}
+C {lab_pin.sym} 1380 1440 0 1 {name=l75 sig_type=std_logic lab=vss}
+T {40u/10u, 4 fingers: as MR1} 1260 1530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1780 0 0 {name=MR3 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 20 1750 20 1720 {lab=vss}
+C {lab_pin.sym} 20 1720 0 0 {name=l76 sig_type=std_logic lab=vss}
+N 20 1810 20 1840 {lab=vss}
+C {lab_pin.sym} 20 1840 0 0 {name=l77 sig_type=std_logic lab=vss}
+N -20 1780 -60 1780 {lab=vboost}
+C {lab_pin.sym} -60 1780 0 0 {name=l78 sig_type=std_logic lab=vboost}
+N 20 1780 60 1780 {lab=vss}
+C {lab_pin.sym} 60 1780 0 1 {name=l79 sig_type=std_logic lab=vss}
+T {40u/10u, 4 fingers: as MR1} -60 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 1780 0 0 {name=MR4 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 460 1750 460 1720 {lab=vss}
+C {lab_pin.sym} 460 1720 0 0 {name=l80 sig_type=std_logic lab=vss}
+N 460 1810 460 1840 {lab=vss}
+C {lab_pin.sym} 460 1840 0 0 {name=l81 sig_type=std_logic lab=vss}
+N 420 1780 380 1780 {lab=vboost}
+C {lab_pin.sym} 380 1780 0 0 {name=l82 sig_type=std_logic lab=vboost}
+N 460 1780 500 1780 {lab=vss}
+C {lab_pin.sym} 500 1780 0 1 {name=l83 sig_type=std_logic lab=vss}
+T {40u/10u, 4 fingers: as MR1} 380 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 1780 0 0 {name=MR5 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 900 1750 900 1720 {lab=vss}
+C {lab_pin.sym} 900 1720 0 0 {name=l84 sig_type=std_logic lab=vss}
+N 900 1810 900 1840 {lab=vss}
+C {lab_pin.sym} 900 1840 0 0 {name=l85 sig_type=std_logic lab=vss}
+N 860 1780 820 1780 {lab=vboost}
+C {lab_pin.sym} 820 1780 0 0 {name=l86 sig_type=std_logic lab=vboost}
+N 900 1780 940 1780 {lab=vss}
+C {lab_pin.sym} 940 1780 0 1 {name=l87 sig_type=std_logic lab=vss}
+T {40u/10u, 4 fingers: as MR1} 820 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 1780 0 0 {name=MR6 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1340 1750 1340 1720 {lab=vss}
+C {lab_pin.sym} 1340 1720 0 0 {name=l88 sig_type=std_logic lab=vss}
+N 1340 1810 1340 1840 {lab=vss}
+C {lab_pin.sym} 1340 1840 0 0 {name=l89 sig_type=std_logic lab=vss}
+N 1300 1780 1260 1780 {lab=vboost}
+C {lab_pin.sym} 1260 1780 0 0 {name=l90 sig_type=std_logic lab=vboost}
+N 1340 1780 1380 1780 {lab=vss}
+C {lab_pin.sym} 1380 1780 0 1 {name=l91 sig_type=std_logic lab=vss}
+T {40u/10u, 4 fingers: as MR1} 1260 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2120 0 0 {name=MR7 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 20 2090 20 2060 {lab=vss}
+C {lab_pin.sym} 20 2060 0 0 {name=l92 sig_type=std_logic lab=vss}
+N 20 2150 20 2180 {lab=vss}
+C {lab_pin.sym} 20 2180 0 0 {name=l93 sig_type=std_logic lab=vss}
+N -20 2120 -60 2120 {lab=vboost}
+C {lab_pin.sym} -60 2120 0 0 {name=l94 sig_type=std_logic lab=vboost}
+N 20 2120 60 2120 {lab=vss}
+C {lab_pin.sym} 60 2120 0 1 {name=l95 sig_type=std_logic lab=vss}
+T {40u/10u, 4 fingers: as MR1} -60 2210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 2120 0 0 {name=MR8 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 460 2090 460 2060 {lab=vss}
+C {lab_pin.sym} 460 2060 0 0 {name=l96 sig_type=std_logic lab=vss}
+N 460 2150 460 2180 {lab=vss}
+C {lab_pin.sym} 460 2180 0 0 {name=l97 sig_type=std_logic lab=vss}
+N 420 2120 380 2120 {lab=vboost}
+C {lab_pin.sym} 380 2120 0 0 {name=l98 sig_type=std_logic lab=vboost}
+N 460 2120 500 2120 {lab=vss}
+C {lab_pin.sym} 500 2120 0 1 {name=l99 sig_type=std_logic lab=vss}
+T {40u/10u, 4 fingers: as MR1} 380 2210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 2120 0 0 {name=MR9 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 900 2090 900 2060 {lab=vss}
+C {lab_pin.sym} 900 2060 0 0 {name=l100 sig_type=std_logic lab=vss}
+N 900 2150 900 2180 {lab=vss}
+C {lab_pin.sym} 900 2180 0 0 {name=l101 sig_type=std_logic lab=vss}
+N 860 2120 820 2120 {lab=vboost}
+C {lab_pin.sym} 820 2120 0 0 {name=l102 sig_type=std_logic lab=vboost}
+N 900 2120 940 2120 {lab=vss}
+C {lab_pin.sym} 940 2120 0 1 {name=l103 sig_type=std_logic lab=vss}
+T {40u/10u, 4 fingers: as MR1} 820 2210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 2120 0 0 {name=MR10 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1340 2090 1340 2060 {lab=vss}
+C {lab_pin.sym} 1340 2060 0 0 {name=l104 sig_type=std_logic lab=vss}
+N 1340 2150 1340 2180 {lab=vss}
+C {lab_pin.sym} 1340 2180 0 0 {name=l105 sig_type=std_logic lab=vss}
+N 1300 2120 1260 2120 {lab=vboost}
+C {lab_pin.sym} 1260 2120 0 0 {name=l106 sig_type=std_logic lab=vboost}
+N 1340 2120 1380 2120 {lab=vss}
+C {lab_pin.sym} 1380 2120 0 1 {name=l107 sig_type=std_logic lab=vss}
+T {40u/10u, 4 fingers: as MR1} 1260 2210 0 0 0.15 0.15 {}
+T {Estimated wire loads} -60 2470 0 0 0.4 0.4 {}
+T {to substrate, MIM bottom plates included (about 8 aF/um2); dropped once the pump is drawn} -60 2505 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2600 0 0 {name=CW1 model=cparasitic C=1.0f spiceprefix=X}
+N 0 2570 0 2540 {lab=c1}
+C {lab_pin.sym} 0 2540 0 0 {name=l108 sig_type=std_logic lab=c1}
+N 0 2630 0 2660 {lab=vss}
+C {lab_pin.sym} 0 2660 0 0 {name=l109 sig_type=std_logic lab=vss}
+T {1 fF: short local wire} -60 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 440 2600 0 0 {name=CW2 model=cparasitic C=2.0f spiceprefix=X}
+N 440 2570 440 2540 {lab=c2}
+C {lab_pin.sym} 440 2540 0 0 {name=l110 sig_type=std_logic lab=c2}
+N 440 2630 440 2660 {lab=vss}
+C {lab_pin.sym} 440 2660 0 0 {name=l111 sig_type=std_logic lab=vss}
+T {2 fF: wire to the two drivers} 380 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 880 2600 0 0 {name=CW3 model=cparasitic C=14.0f spiceprefix=X}
+N 880 2570 880 2540 {lab=ba}
+C {lab_pin.sym} 880 2540 0 0 {name=l112 sig_type=std_logic lab=ba}
+N 880 2630 880 2660 {lab=vss}
+C {lab_pin.sym} 880 2660 0 0 {name=l113 sig_type=std_logic lab=vss}
+T {14 fF: wide wire, MIM bottom plate of CFA to
+substrate} 820 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1320 2600 0 0 {name=CW4 model=cparasitic C=14.0f spiceprefix=X}
+N 1320 2570 1320 2540 {lab=bb}
+C {lab_pin.sym} 1320 2540 0 0 {name=l114 sig_type=std_logic lab=bb}
+N 1320 2630 1320 2660 {lab=vss}
+C {lab_pin.sym} 1320 2660 0 0 {name=l115 sig_type=std_logic lab=vss}
+T {14 fF: as CW3, for CFB} 1260 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2940 0 0 {name=CW5 model=cparasitic C=5.0f spiceprefix=X}
+N 0 2910 0 2880 {lab=ta}
+C {lab_pin.sym} 0 2880 0 0 {name=l116 sig_type=std_logic lab=ta}
+N 0 2970 0 3000 {lab=vss}
+C {lab_pin.sym} 0 3000 0 0 {name=l117 sig_type=std_logic lab=vss}
+T {5 fF: cross wiring of the transfer devices} -60 3030 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 440 2940 0 0 {name=CW6 model=cparasitic C=5.0f spiceprefix=X}
+N 440 2910 440 2880 {lab=tb}
+C {lab_pin.sym} 440 2880 0 0 {name=l118 sig_type=std_logic lab=tb}
+N 440 2970 440 3000 {lab=vss}
+C {lab_pin.sym} 440 3000 0 0 {name=l119 sig_type=std_logic lab=vss}
+T {5 fF: as CW5} 380 3030 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 880 2940 0 0 {name=CW7 model=cparasitic C=30.0f spiceprefix=X}
+N 880 2910 880 2880 {lab=vboost}
+C {lab_pin.sym} 880 2880 0 0 {name=l120 sig_type=std_logic lab=vboost}
+N 880 2970 880 3000 {lab=vss}
+C {lab_pin.sym} 880 3000 0 0 {name=l121 sig_type=std_logic lab=vss}
+T {30 fF: rail across the reservoir} 820 3030 0 0 0.15 0.15 {}
