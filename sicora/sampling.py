@@ -217,7 +217,7 @@ def subcircuits(text):
 
 
 def lv_devices(netlist, instances):
-    """Every LV MOSFET under the given top-level X lines, as (path, model, drain, gate, source)."""
+    """Every LV MOSFET under the given top-level X lines, as (path, model, drain, gate, source, bulk)."""
     cells = subcircuits(netlist)
     found = []
 
@@ -230,7 +230,7 @@ def lv_devices(netlist, instances):
         if cell in LV_MODELS:
             if len(pins) != 4:
                 raise MeasurementError(f"{full}: {len(pins)} terminals on {cell}")
-            found.append((full, cell, pins[0], pins[1], pins[2]))
+            found.append((full, cell, *pins))
             return
         if cell not in cells:
             return
@@ -257,11 +257,20 @@ def lv_devices(netlist, instances):
     return found
 
 
+STRESS_LABELS = ("gs", "gd", "ds", "gb", "db", "sb")
+
+
+def terminal_pairs(device):
+    """The six terminal pairs of a device, in the order of STRESS_LABELS."""
+    _, _, drain, gate, source, bulk = device
+    return ((gate, source), (gate, drain), (drain, source), (gate, bulk), (drain, bulk), (source, bulk))
+
+
 def stress_pairs(devices):
-    """Distinct node pairs (gate-source, gate-drain, drain-source) to be measured."""
+    """Distinct node pairs to be measured: gate, drain and source to each other and to the bulk."""
     pairs = []
-    for _, _, drain, gate, source in devices:
-        for pair in ((gate, source), (gate, drain), (drain, source)):
+    for device in devices:
+        for pair in terminal_pairs(device):
             key = tuple(sorted(pair))
             if key[0] != key[1] and key not in pairs:
                 pairs.append(key)
@@ -271,9 +280,9 @@ def stress_pairs(devices):
 def worst_stress(devices, pair_values):
     """Largest terminal voltage over the devices: (volts, device path, terminal pair)."""
     worst = None
-    labels = ("gs", "gd", "ds")
-    for path, _, drain, gate, source in devices:
-        for label, pair in zip(labels, ((gate, source), (gate, drain), (drain, source))):
+    for device in devices:
+        path = device[0]
+        for label, pair in zip(STRESS_LABELS, terminal_pairs(device)):
             key = tuple(sorted(pair))
             if key[0] == key[1]:
                 continue

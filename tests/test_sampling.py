@@ -134,9 +134,10 @@ def walker_case():
 def test_lv_devices_follow_the_hierarchy():
     devices = sampling.lv_devices(walker_case(), "xtop vin vout enable vb vdd 0 outer\n")
     assert [d[0] for d in devices] == ["xtop.xa.xmn", "xtop.xa.xmp", "xtop.xb.xmn", "xtop.xb.xmp", "xtop.xms"]
-    assert devices[0] == ("xtop.xa.xmn", "sg13_lv_nmos", "vin", "enable", "xtop.xa.mid")
+    assert devices[0] == ("xtop.xa.xmn", "sg13_lv_nmos", "vin", "enable", "xtop.xa.mid", "0")
+    assert devices[1][5] == "vdd"
     assert devices[2][2] == "xtop.x"
-    assert devices[4] == ("xtop.xms", "sg13_lv_nmos", "vout", "enable", "vin")
+    assert devices[4] == ("xtop.xms", "sg13_lv_nmos", "vout", "enable", "vin", "0")
 
 
 def test_lv_devices_refuse_a_short_port_list():
@@ -149,15 +150,29 @@ def test_lv_devices_refuse_an_empty_selection():
         sampling.lv_devices(walker_case(), "xtop a b c d vdd 0 missing\n")
 
 
-def test_stress_pairs_are_distinct():
-    devices = [("m1", "sg13_lv_nmos", "a", "g", "b"), ("m2", "sg13_lv_nmos", "b", "g", "a"),
-               ("m3", "sg13_lv_nmos", "g", "g", "0")]
-    assert sampling.stress_pairs(devices) == [("b", "g"), ("a", "g"), ("a", "b"), ("0", "g")]
+def test_stress_pairs_are_distinct_and_hold_the_bulk():
+    devices = [("m1", "sg13_lv_nmos", "a", "g", "b", "0"), ("m2", "sg13_lv_nmos", "b", "g", "a", "0"),
+               ("m3", "sg13_lv_nmos", "g", "g", "0", "0")]
+    assert sampling.stress_pairs(devices) == [("b", "g"), ("a", "g"), ("a", "b"),
+                                              ("0", "g"), ("0", "a"), ("0", "b")]
+
+
+def test_boosted_gate_over_a_grounded_bulk_is_the_worst():
+    devices = [("xms", "sg13_lv_nmos", "vout", "g", "vin", "0")]
+    values = {("g", "vin"): 1.15, ("g", "vout"): 1.2, ("vin", "vout"): 0.9,
+              ("0", "g"): 2.07, ("0", "vout"): 0.9, ("0", "vin"): 0.9}
+    assert sampling.worst_stress(devices, values) == (2.07, "xms", "gb")
+
+
+def test_bulk_pairs_follow_a_well_tied_to_the_source():
+    devices = sampling.lv_devices((CASES / "sampling_well.spice").read_text(), "xw vin vout g well 0 well_switch\n")
+    assert devices == [("xw.xms", "sg13_lv_nmos", "vout", "g", "vin", "well")]
+    assert ("g", "well") in sampling.stress_pairs(devices)
 
 
 @pytest.mark.parametrize("first, second", [(1.2, 1.7), (1.7, 1.2)])
 def test_worst_stress_in_both_orders(first, second):
-    devices = [("m1", "sg13_lv_nmos", "d1", "g", "0"), ("m2", "sg13_lv_pmos", "d2", "g", "vdd")]
+    devices = [("m1", "sg13_lv_nmos", "d1", "g", "0", "0"), ("m2", "sg13_lv_pmos", "d2", "g", "vdd", "vdd")]
     values = {("0", "g"): 0.5, ("d1", "g"): 0.3, ("0", "d1"): first,
               ("g", "vdd"): 0.4, ("d2", "g"): second, ("d2", "vdd"): 0.1}
     volts, path, terminals = sampling.worst_stress(devices, values)
@@ -165,12 +180,30 @@ def test_worst_stress_in_both_orders(first, second):
     assert (path, terminals) == (("m1", "ds") if first > second else ("m2", "gd"))
 
 
+@pytest.mark.parametrize("first, second", [(1.3, 1.6), (1.6, 1.3)])
+def test_worst_bulk_pair_in_both_orders(first, second):
+    devices = [("m1", "sg13_lv_nmos", "d1", "g1", "s1", "w1"), ("m2", "sg13_lv_nmos", "d2", "g2", "s2", "w2")]
+    values = {}
+    for index, (drain, gate, source, bulk) in enumerate((("d1", "g1", "s1", "w1"), ("d2", "g2", "s2", "w2"))):
+        for pair in ((gate, source), (gate, drain), (drain, source), (gate, bulk), (drain, bulk), (source, bulk)):
+            values[tuple(sorted(pair))] = 0.2
+    values[("d1", "w1")] = first
+    values[("s2", "w2")] = second
+    volts, path, terminals = sampling.worst_stress(devices, values)
+    assert volts == max(first, second)
+    assert (path, terminals) == (("m1", "db") if first > second else ("m2", "sb"))
+
+
 def test_worst_stress_refuses_a_missing_or_nan_pair():
-    devices = [("m1", "sg13_lv_nmos", "d", "g", "s")]
+    devices = [("m1", "sg13_lv_nmos", "d", "g", "s", "0")]
+    complete = {("g", "s"): 0.5, ("d", "g"): 0.5, ("d", "s"): 0.2,
+                ("0", "g"): 0.5, ("0", "d"): 0.5, ("0", "s"): 0.1}
+    assert sampling.worst_stress(devices, complete) == (0.5, "m1", "gs")
+    for key in complete:
+        with pytest.raises(sampling.MeasurementError):
+            sampling.worst_stress(devices, {k: v for k, v in complete.items() if k != key})
     with pytest.raises(sampling.MeasurementError):
-        sampling.worst_stress(devices, {("g", "s"): 0.5, ("d", "g"): 0.5})
-    with pytest.raises(sampling.MeasurementError):
-        sampling.worst_stress(devices, {("g", "s"): 0.5, ("d", "g"): math.nan, ("d", "s"): 0.2})
+        sampling.worst_stress(devices, {**complete, ("0", "d"): math.nan})
 
 
 # ---------------------------------------------------------------- benches
