@@ -9,8 +9,9 @@ T {Bootstrapped NMOS sampling switch of one side. A plain switch gated at vdd (M
 pulls the top plate vout towards the new input, and the boosted gate rises a few
 nanoseconds later, so the main switch never sees the boot voltage plus a full-scale step
 between gate and drain. The boot capacitor CB is recharged to vdd in hold and placed
-between vin and the gate while tracking. At the sampling edge (trk falling) bonb rises one
-stage after trk and pulls the gate down through the cascode MGC and MGO.} -700 -600 0 0 0.25 0.25 {}
+between vin and the gate while tracking. The devices that reach the boosted gate sit in an
+isolated p-well that follows vin while tracking. At the sampling edge (trk falling) bonb
+rises one stage after trk and pulls the gate down through the cascode MGC and MGO.} -700 -600 0 0 0.25 0.25 {}
 T {Ports} -700 -200 0 0 0.4 0.4 {}
 C {ipin.sym} -600 -100 0 0 {name=p1 lab=vin}
 C {opin.sym} -600 -50 0 0 {name=p2 lab=vout}
@@ -268,8 +269,8 @@ N 3540 1130 3540 1160 {lab=vin}
 C {lab_pin.sym} 3540 1160 0 0 {name=l90 sig_type=std_logic lab=vin}
 N 3500 1100 3460 1100 {lab=g}
 C {lab_pin.sym} 3460 1100 0 0 {name=l91 sig_type=std_logic lab=g}
-N 3540 1100 3580 1100 {lab=vss}
-C {lab_pin.sym} 3580 1100 0 1 {name=l92 sig_type=std_logic lab=vss}
+N 3540 1100 3580 1100 {lab=well}
+C {lab_pin.sym} 3580 1100 0 1 {name=l92 sig_type=std_logic lab=well}
 T {4u/0.13u: CB bottom to vin while boosting} 3460 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1440 0 0 {name=MPG w=6.0u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2220 1410 2220 1380 {lab=nt}
@@ -291,8 +292,8 @@ N 4420 1130 4420 1160 {lab=gx}
 C {lab_pin.sym} 4420 1160 0 0 {name=l98 sig_type=std_logic lab=gx}
 N 4380 1100 4340 1100 {lab=vdd}
 C {lab_pin.sym} 4340 1100 0 0 {name=l99 sig_type=std_logic lab=vdd}
-N 4420 1100 4460 1100 {lab=vss}
-C {lab_pin.sym} 4460 1100 0 1 {name=l100 sig_type=std_logic lab=vss}
+N 4420 1100 4460 1100 {lab=well}
+C {lab_pin.sym} 4460 1100 0 1 {name=l100 sig_type=std_logic lab=well}
 T {6u/0.13u, 2 fingers: cascode with its gate
 at vdd, so MGO sees at most vdd} 4340 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4840 1100 0 0 {name=MGO w=6.0u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -315,64 +316,100 @@ N 20 2130 20 2160 {lab=vin}
 C {lab_pin.sym} 20 2160 0 0 {name=l106 sig_type=std_logic lab=vin}
 N -20 2100 -60 2100 {lab=g}
 C {lab_pin.sym} -60 2100 0 0 {name=l107 sig_type=std_logic lab=g}
-N 20 2100 60 2100 {lab=vss}
-C {lab_pin.sym} 60 2100 0 1 {name=l108 sig_type=std_logic lab=vss}
+N 20 2100 60 2100 {lab=well}
+C {lab_pin.sym} 60 2100 0 1 {name=l108 sig_type=std_logic lab=well}
 T {32u/0.13u, 8 fingers: main switch, well
 under 100 ohm at slow} -60 2190 0 0 0.15 0.15 {}
-T {Estimated wire loads} 2140 1970 0 0 0.4 0.4 {}
-T {to substrate; dropped once the switch is drawn} 2140 2005 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 2100 0 0 {name=CW1 model=cparasitic C=5.0f spiceprefix=X}
-N 2200 2070 2200 2040 {lab=g}
-C {lab_pin.sym} 2200 2040 0 0 {name=l109 sig_type=std_logic lab=g}
-N 2200 2130 2200 2160 {lab=vss}
-C {lab_pin.sym} 2200 2160 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {5 fF: gate wire across the main switch} 2140 2190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2640 2100 0 0 {name=CW2 model=cparasitic C=4.0f spiceprefix=X}
-N 2640 2070 2640 2040 {lab=nt}
-C {lab_pin.sym} 2640 2040 0 0 {name=l111 sig_type=std_logic lab=nt}
-N 2640 2130 2640 2160 {lab=vss}
-C {lab_pin.sym} 2640 2160 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {4 fF: boot capacitor top} 2580 2190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3080 2100 0 0 {name=CW3 model=cparasitic C=4.0f spiceprefix=X}
-N 3080 2070 3080 2040 {lab=nb}
-C {lab_pin.sym} 3080 2040 0 0 {name=l113 sig_type=std_logic lab=nb}
-N 3080 2130 3080 2160 {lab=vss}
-C {lab_pin.sym} 3080 2160 0 0 {name=l114 sig_type=std_logic lab=vss}
+T {Isolated well} 940 1970 0 0 0.4 0.4 {}
+T {the devices whose gate or drain reaches the boosted gate sit in a p-well that follows vin while
+tracking and is held at ground in hold, so no terminal pair sees more than the boot voltage} 940 2005 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2100 0 0 {name=MWT w=4.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1020 2070 1020 2040 {lab=well}
+C {lab_pin.sym} 1020 2040 0 0 {name=l109 sig_type=std_logic lab=well}
+N 1020 2130 1020 2160 {lab=vin}
+C {lab_pin.sym} 1020 2160 0 0 {name=l110 sig_type=std_logic lab=vin}
+N 980 2100 940 2100 {lab=g}
+C {lab_pin.sym} 940 2100 0 0 {name=l111 sig_type=std_logic lab=g}
+N 1020 2100 1060 2100 {lab=well}
+C {lab_pin.sym} 1060 2100 0 1 {name=l112 sig_type=std_logic lab=well}
+T {4u/0.13u: gated by g, so the well follows
+vin within about 0.1 ns as the gate rises} 940 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 2100 0 0 {name=MWH w=1.0u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1460 2070 1460 2040 {lab=well}
+C {lab_pin.sym} 1460 2040 0 0 {name=l113 sig_type=std_logic lab=well}
+N 1460 2130 1460 2160 {lab=vss}
+C {lab_pin.sym} 1460 2160 0 0 {name=l114 sig_type=std_logic lab=vss}
+N 1420 2100 1380 2100 {lab=sa}
+C {lab_pin.sym} 1380 2100 0 0 {name=l115 sig_type=std_logic lab=sa}
+N 1460 2100 1500 2100 {lab=vss}
+C {lab_pin.sym} 1500 2100 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {1u/0.45u thick oxide: gated by sa, which
+rises only after g has fallen, so the well
+never joins vin to ground; empties the well
+in under 1 ns} 1380 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/isolbox.sym} 1880 2100 0 0 {name=DW model=isolbox l=10.0u w=14.0u spiceprefix=X}
+N 1880 2040 1880 2010 {lab=well}
+C {lab_pin.sym} 1880 2010 0 0 {name=l117 sig_type=std_logic lab=well}
+N 1880 2100 1920 2100 {lab=vdd}
+C {lab_pin.sym} 1920 2100 0 1 {name=l118 sig_type=std_logic lab=vdd}
+N 1880 2160 1880 2190 {lab=vss}
+C {lab_pin.sym} 1880 2190 0 0 {name=l119 sig_type=std_logic lab=vss}
+T {14u x 10u: isolated p-well of MS, MIN, MGC
+and MWT, n-ring on vdd above any input} 1820 2190 0 0 0.15 0.15 {}
+T {Estimated wire loads} 2940 1970 0 0 0.4 0.4 {}
+T {to substrate; dropped once the switch is drawn} 2940 2005 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 2100 0 0 {name=CW1 model=cparasitic C=5.0f spiceprefix=X}
+N 3000 2070 3000 2040 {lab=g}
+C {lab_pin.sym} 3000 2040 0 0 {name=l120 sig_type=std_logic lab=g}
+N 3000 2130 3000 2160 {lab=vss}
+C {lab_pin.sym} 3000 2160 0 0 {name=l121 sig_type=std_logic lab=vss}
+T {5 fF: gate wire across the main switch} 2940 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3440 2100 0 0 {name=CW2 model=cparasitic C=4.0f spiceprefix=X}
+N 3440 2070 3440 2040 {lab=nt}
+C {lab_pin.sym} 3440 2040 0 0 {name=l122 sig_type=std_logic lab=nt}
+N 3440 2130 3440 2160 {lab=vss}
+C {lab_pin.sym} 3440 2160 0 0 {name=l123 sig_type=std_logic lab=vss}
+T {4 fF: boot capacitor top} 3380 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3880 2100 0 0 {name=CW3 model=cparasitic C=4.0f spiceprefix=X}
+N 3880 2070 3880 2040 {lab=nb}
+C {lab_pin.sym} 3880 2040 0 0 {name=l124 sig_type=std_logic lab=nb}
+N 3880 2130 3880 2160 {lab=vss}
+C {lab_pin.sym} 3880 2160 0 0 {name=l125 sig_type=std_logic lab=vss}
 T {4 fF: boot capacitor bottom, MIM bottom
-plate included (about 8 aF/um2)} 3020 2190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3520 2100 0 0 {name=CW4 model=cparasitic C=5.0f spiceprefix=X}
-N 3520 2070 3520 2040 {lab=vout}
-C {lab_pin.sym} 3520 2040 0 0 {name=l115 sig_type=std_logic lab=vout}
-N 3520 2130 3520 2160 {lab=vss}
-C {lab_pin.sym} 3520 2160 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {5 fF: output to the top plate} 3460 2190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 2440 0 0 {name=CW5 model=cparasitic C=3.0f spiceprefix=X}
-N 2200 2410 2200 2380 {lab=vin}
-C {lab_pin.sym} 2200 2380 0 0 {name=l117 sig_type=std_logic lab=vin}
-N 2200 2470 2200 2500 {lab=vss}
-C {lab_pin.sym} 2200 2500 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {3 fF: input} 2140 2530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2640 2440 0 0 {name=CW6 model=cparasitic C=1.0f spiceprefix=X}
-N 2640 2410 2640 2380 {lab=sa}
-C {lab_pin.sym} 2640 2380 0 0 {name=l119 sig_type=std_logic lab=sa}
-N 2640 2470 2640 2500 {lab=vss}
-C {lab_pin.sym} 2640 2500 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {1 fF: short local wire} 2580 2530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3080 2440 0 0 {name=CW7 model=cparasitic C=1.0f spiceprefix=X}
-N 3080 2410 3080 2380 {lab=sb}
-C {lab_pin.sym} 3080 2380 0 0 {name=l121 sig_type=std_logic lab=sb}
-N 3080 2470 3080 2500 {lab=vss}
-C {lab_pin.sym} 3080 2500 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {1 fF: short local wire} 3020 2530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3520 2440 0 0 {name=CW8 model=cparasitic C=2.0f spiceprefix=X}
-N 3520 2410 3520 2380 {lab=bonb}
-C {lab_pin.sym} 3520 2380 0 0 {name=l123 sig_type=std_logic lab=bonb}
-N 3520 2470 3520 2500 {lab=vss}
-C {lab_pin.sym} 3520 2500 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {2 fF: bonb to three gates} 3460 2530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 2780 0 0 {name=CW9 model=cparasitic C=2.0f spiceprefix=X}
-N 2200 2750 2200 2720 {lab=trkp}
-C {lab_pin.sym} 2200 2720 0 0 {name=l125 sig_type=std_logic lab=trkp}
-N 2200 2810 2200 2840 {lab=vss}
-C {lab_pin.sym} 2200 2840 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {2 fF: trkp to the pre-charge gate} 2140 2870 0 0 0.15 0.15 {}
+plate included (about 8 aF/um2)} 3820 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 4320 2100 0 0 {name=CW4 model=cparasitic C=5.0f spiceprefix=X}
+N 4320 2070 4320 2040 {lab=vout}
+C {lab_pin.sym} 4320 2040 0 0 {name=l126 sig_type=std_logic lab=vout}
+N 4320 2130 4320 2160 {lab=vss}
+C {lab_pin.sym} 4320 2160 0 0 {name=l127 sig_type=std_logic lab=vss}
+T {5 fF: output to the top plate} 4260 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 2440 0 0 {name=CW5 model=cparasitic C=3.0f spiceprefix=X}
+N 3000 2410 3000 2380 {lab=vin}
+C {lab_pin.sym} 3000 2380 0 0 {name=l128 sig_type=std_logic lab=vin}
+N 3000 2470 3000 2500 {lab=vss}
+C {lab_pin.sym} 3000 2500 0 0 {name=l129 sig_type=std_logic lab=vss}
+T {3 fF: input} 2940 2530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3440 2440 0 0 {name=CW6 model=cparasitic C=1.0f spiceprefix=X}
+N 3440 2410 3440 2380 {lab=sa}
+C {lab_pin.sym} 3440 2380 0 0 {name=l130 sig_type=std_logic lab=sa}
+N 3440 2470 3440 2500 {lab=vss}
+C {lab_pin.sym} 3440 2500 0 0 {name=l131 sig_type=std_logic lab=vss}
+T {1 fF: short local wire} 3380 2530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3880 2440 0 0 {name=CW7 model=cparasitic C=1.0f spiceprefix=X}
+N 3880 2410 3880 2380 {lab=sb}
+C {lab_pin.sym} 3880 2380 0 0 {name=l132 sig_type=std_logic lab=sb}
+N 3880 2470 3880 2500 {lab=vss}
+C {lab_pin.sym} 3880 2500 0 0 {name=l133 sig_type=std_logic lab=vss}
+T {1 fF: short local wire} 3820 2530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 4320 2440 0 0 {name=CW8 model=cparasitic C=2.0f spiceprefix=X}
+N 4320 2410 4320 2380 {lab=bonb}
+C {lab_pin.sym} 4320 2380 0 0 {name=l134 sig_type=std_logic lab=bonb}
+N 4320 2470 4320 2500 {lab=vss}
+C {lab_pin.sym} 4320 2500 0 0 {name=l135 sig_type=std_logic lab=vss}
+T {2 fF: bonb to three gates} 4260 2530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 2780 0 0 {name=CW9 model=cparasitic C=2.0f spiceprefix=X}
+N 3000 2750 3000 2720 {lab=trkp}
+C {lab_pin.sym} 3000 2720 0 0 {name=l136 sig_type=std_logic lab=trkp}
+N 3000 2810 3000 2840 {lab=vss}
+C {lab_pin.sym} 3000 2840 0 0 {name=l137 sig_type=std_logic lab=vss}
+T {2 fF: trkp to the pre-charge gate} 2940 2870 0 0 0.15 0.15 {}
