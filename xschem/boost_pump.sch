@@ -166,11 +166,15 @@ T {8u/0.13u, 2 fingers: as MPA} 4660 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/isolbox.sym} 3400 340 0 0 {name=DISO model=isolbox l=10.0u w=10.0u spiceprefix=X}
 N 3400 280 3400 250 {lab=vdd}
 C {lab_pin.sym} 3400 250 0 0 {name=l53 sig_type=std_logic lab=vdd}
-N 3400 340 3440 340 {lab=vboost}
-C {lab_pin.sym} 3440 340 0 1 {name=l54 sig_type=std_logic lab=vboost}
+N 3400 340 3440 340 {lab=vdd}
+C {lab_pin.sym} 3440 340 0 1 {name=l54 sig_type=std_logic lab=vdd}
 N 3400 400 3400 430 {lab=vss}
 C {lab_pin.sym} 3400 430 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {10u x 10u: isolated p-well of MNA and MNB} 3340 430 0 0 0.15 0.15 {}
+T {10u x 10u: isolated p-well of MNA and MNB.
+Its n-ring is on vdd with the well, because
+on vboost the junction is forward-biased
+while the rail starts, where the kit's model
+does not hold} 3340 430 0 0 0.15 0.15 {}
 T {Reservoir} -60 970 0 0 0.4 0.4 {}
 T {the capacity of the boost rail: six MIM capacitors and ten thick-oxide NMOS gates} -60 1005 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=CR1 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
