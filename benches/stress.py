@@ -78,12 +78,18 @@ rinn vinn_src vinn 50
 {sampling.controls(START, FRAMES + 1, vdd, decide=True, up=decision_points(vdd))}
 * ------------------------------------------------------------ circuit
 {sampling.sampler(pump=True)}
+* The boot capacitors float while tracking, so their charge is preset with the
+* rail. Left to junction leakage, the operating point fails at ss, -20 C.
 .ic v(vboost)={1.8 * vdd:.3f}
+.ic v(xswitchp.nt)={vdd + 0.45 + FULL:.3f} v(xswitchp.nb)={0.45 + FULL:.3f}
+.ic v(xswitchn.nt)={vdd + 0.45 - FULL:.3f} v(xswitchn.nb)={0.45 - FULL:.3f}
 
 .tran 1n {stop:.6e} {judged:.6e}
 .control
 set num_threads=1
-option method=gear reltol=1e-3
+* Gear, because the trapezoidal rule rings on the drivers' stack nodes and
+* read 1.81 V against 1.64 V at fast.
+option method=gear
 {chr(10).join("save " + line for line in saves)}
 run
 {chr(10).join(measures)}
