@@ -318,7 +318,7 @@ N 1340 2120 1380 2120 {lab=vss}
 C {lab_pin.sym} 1380 2120 0 1 {name=l107 sig_type=std_logic lab=vss}
 T {40u/10u, 4 fingers: as MR1} 1260 2210 0 0 0.15 0.15 {}
 T {Estimated wire loads} -60 2470 0 0 0.4 0.4 {}
-T {to substrate, MIM bottom plates included (about 8 aF/um2); dropped once the pump is drawn} -60 2505 0 0 0.2 0.2 {}
+T {to substrate with the MIM bottom plates (about 8 aF/um2), dropped once the pump is drawn} -60 2505 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2600 0 0 {name=CW1 model=cparasitic C=1.0f spiceprefix=X}
 N 0 2570 0 2540 {lab=c1}
 C {lab_pin.sym} 0 2540 0 0 {name=l108 sig_type=std_logic lab=c1}

@@ -249,8 +249,8 @@ C {lab_pin.sym} 2580 1100 0 0 {name=l83 sig_type=std_logic lab=g}
 N 2660 1100 2700 1100 {lab=nt}
 C {lab_pin.sym} 2700 1100 0 1 {name=l84 sig_type=std_logic lab=nt}
 T {2u/0.45u thick oxide: recharges CB in hold
-and is off while g equals nt; n-well on nt
-avoids body effect} 2580 1190 0 0 0.15 0.15 {}
+and is off while g equals nt. Its n-well on
+nt avoids body effect} 2580 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3080 1100 0 0 {name=MNB w=2.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3100 1070 3100 1040 {lab=nb}
 C {lab_pin.sym} 3100 1040 0 0 {name=l85 sig_type=std_logic lab=nb}
@@ -333,7 +333,7 @@ C {lab_pin.sym} 940 2100 0 0 {name=l111 sig_type=std_logic lab=g}
 N 1020 2100 1060 2100 {lab=well}
 C {lab_pin.sym} 1060 2100 0 1 {name=l112 sig_type=std_logic lab=well}
 T {4u/0.13u: gated by g, so the well follows
-vin within about 0.1 ns as the gate rises} 940 2190 0 0 0.15 0.15 {}
+vin as soon as the gate rises} 940 2190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 2100 0 0 {name=MWH w=1.0u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1460 2070 1460 2040 {lab=well}
 C {lab_pin.sym} 1460 2040 0 0 {name=l113 sig_type=std_logic lab=well}
@@ -345,8 +345,7 @@ N 1460 2100 1500 2100 {lab=vss}
 C {lab_pin.sym} 1500 2100 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {1u/0.45u thick oxide: gated by sa, which
 rises only after g has fallen, so the well
-never joins vin to ground; empties the well
-in under 1 ns} 1380 2190 0 0 0.15 0.15 {}
+never joins vin to ground} 1380 2190 0 0 0.15 0.15 {}
 C {sg13g2_pr/isolbox.sym} 1880 2100 0 0 {name=DW model=isolbox l=10.0u w=14.0u spiceprefix=X}
 N 1880 2040 1880 2010 {lab=well}
 C {lab_pin.sym} 1880 2010 0 0 {name=l117 sig_type=std_logic lab=well}
@@ -359,7 +358,7 @@ and MWT. Its n-ring is on vboost, because on
 vdd the start-up deck at fast found a false
 operating point in the kit's isolbox model} 1820 2190 0 0 0.15 0.15 {}
 T {Estimated wire loads} 2940 1970 0 0 0.4 0.4 {}
-T {to substrate; dropped once the switch is drawn} 2940 2005 0 0 0.2 0.2 {}
+T {to substrate, dropped once the switch is drawn} 2940 2005 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3000 2100 0 0 {name=CW1 model=cparasitic C=5.0f spiceprefix=X}
 N 3000 2070 3000 2040 {lab=g}
 C {lab_pin.sym} 3000 2040 0 0 {name=l120 sig_type=std_logic lab=g}
