@@ -78,11 +78,13 @@ rinn vinn_src vinn 50
 {sampling.controls(START, FRAMES + 1, vdd, decide=True, up=decision_points(vdd))}
 * ------------------------------------------------------------ circuit
 {sampling.sampler(pump=True)}
-* The boot capacitors float while tracking, so their charge is preset with the
-* rail. Left to junction leakage, the operating point fails at ss, -20 C.
+* The boot capacitors float while tracking, and the kit's isolbox model lets
+* the switch wells settle on a false operating point, so both are preset with
+* the rail. Without the presets the operating point fails at ss, -20 C.
 .ic v(vboost)={1.8 * vdd:.3f}
 .ic v(xswitchp.nt)={vdd + 0.45 + FULL:.3f} v(xswitchp.nb)={0.45 + FULL:.3f}
 .ic v(xswitchn.nt)={vdd + 0.45 - FULL:.3f} v(xswitchn.nb)={0.45 - FULL:.3f}
+.ic v(xswitchp.well)={0.45 + FULL:.3f} v(xswitchn.well)={0.45 - FULL:.3f}
 
 .tran 1n {stop:.6e} {judged:.6e}
 .control
