@@ -39,6 +39,9 @@ rinn vinn_src vinn 50
 {sampling.controls(START, FRAMES, vdd, decide=True, ramp=RAMP)}
 * ------------------------------------------------------------ circuit
 {sampling.sampler(pump=True)}
+* The switch wells start at ground, as at power-up. Left free, the kit's isolbox
+* model lets the operating point at fast settle with a well at -1.15 V.
+.ic v(xswitchp.well)=0 v(xswitchn.well)=0
 * Gear at reltol 1e-3 stopped with a too-small time step in the isolated-well
 * diodes at slow, -20 C; the trapezoidal rule is used instead.
 .tran 1n {stop:.4e}

@@ -349,14 +349,15 @@ never joins vin to ground} 1380 2190 0 0 0.15 0.15 {}
 C {sg13g2_pr/isolbox.sym} 1880 2100 0 0 {name=DW model=isolbox l=10.0u w=14.0u spiceprefix=X}
 N 1880 2040 1880 2010 {lab=well}
 C {lab_pin.sym} 1880 2010 0 0 {name=l117 sig_type=std_logic lab=well}
-N 1880 2100 1920 2100 {lab=vboost}
-C {lab_pin.sym} 1920 2100 0 1 {name=l118 sig_type=std_logic lab=vboost}
+N 1880 2100 1920 2100 {lab=vdd}
+C {lab_pin.sym} 1920 2100 0 1 {name=l118 sig_type=std_logic lab=vdd}
 N 1880 2160 1880 2190 {lab=vss}
 C {lab_pin.sym} 1880 2190 0 0 {name=l119 sig_type=std_logic lab=vss}
 T {14u x 10u: isolated p-well of MS, MIN, MGC
-and MWT. Its n-ring is on vboost, because on
-vdd the start-up deck at fast found a false
-operating point in the kit's isolbox model} 1820 2190 0 0 0.15 0.15 {}
+and MWT. Its n-ring is on vdd, above the
+well at every input, because on vboost the
+kit's isolbox model stalled the time step at
+slow} 1820 2190 0 0 0.15 0.15 {}
 T {Estimated wire loads} 2940 1970 0 0 0.4 0.4 {}
 T {to substrate, dropped once the switch is drawn} 2940 2005 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3000 2100 0 0 {name=CW1 model=cparasitic C=5.0f spiceprefix=X}
