@@ -204,8 +204,13 @@ runs of one bench.
      - The stress figure leaves out gate-bulk and drain-bulk of the devices
        whose gate or drain sits on the boosted node.
      - serious
-     - Not in.
-     - open: lv_stress still reads Vgs, Vgd and Vds only
+     - The figure now reads gate, drain and source against the bulk too. It
+       then gave 2.08 V from gate to bulk, so MS, MIN and MGC moved into an
+       isolated p-well that follows vin while the gate is boosted and is
+       grounded in hold.
+     - stress at fast (own row lv_stress), 1.636 V with the bulk pairs and
+       1.452 V on the switch's own devices, and the pair and worst-pick
+       tests in tests/test_sampling.py
    * - R7
      - Every test input sat on a DAC level, so the quantization share of the
        accuracy budget was never exercised.

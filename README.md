@@ -72,8 +72,8 @@ signoff/pending lists every open item.
 | window width with mismatch inside -1.75 to 8.75 mV | 45 of 50 at -20 C, 42 of 50 at 85 C (unmet) | 46 of 50, slow | window, 50 samples each, sign-off |
 | slowest decision, 1.75 mV beyond a threshold | 2.34 ns at -20 C, 2.23 ns at 85 C | 4.0 ns, slow | decision, slow, sign-off |
 | SFDR, 1.7 Vpp at 1.015625 MHz | 73.96 dB | at least 66 dB, slow, 85 C | sfdr, slow, 85 C, sign-off |
-| boost rail above 1.7 vdd after the first edge | 159 ns at tt, 213 ns at slow, 154 ns at fast | 400 ns | startup at each corner, sim (in the sign-off run it timed out, see section 5) |
-| worst LV device voltage, full-scale step | 1.636 V (Vgs, Vgd and Vds only) | 1.65 V, fast | stress, fast, sign-off |
+| boost rail above 1.7 vdd after the first edge | 163.2 ns at tt, 213.5 ns at slow, 158.9 ns at fast | 400 ns | startup at each corner, sim (runs startup_tt_final, startup_slow_final, startup_fast_final) |
+| worst LV device voltage, full-scale step | 1.636 V in a DAC driver, 1.452 V in the switch (every terminal pair, bulk included) | 1.65 V, fast | stress, fast, sim (run stress_fast_final) |
 | total power at 10 MS/s | 327.4 uW | 400 uW at tt (stretch 250 uW, unmet) | power, tt, sign-off |
 | largest DAC step error at the next edge | 0.0054 LSB | 0.1 LSB, slow | dac_settle, slow, sign-off |
 | decision to bottom plate | 0.69 ns (unmet) | 0.5 ns, slow | dac_settle, slow, sign-off |
@@ -163,12 +163,12 @@ column counts the runs of the full sign-off, faults included.
 | power | tt | 10.4 | 1 | 10.4 |
 | dac_settle | slow | 7.4 | 1 | 7.4 |
 | capture | slow | 7.6 (first landing) | 1 | 7.6 |
-| startup | slow | 2.6 | 3 | 6.6 |
-| stress | fast | 2.0 | 2 (row and fault) | 4.0 |
+| startup | slow | 2.8 | 3 | 7.6 |
+| stress | fast | 2.5 | 2 (row and fault) | 4.9 |
 | enable_order | slow | 0.5 | 2 | 1.0 |
 | level detector configuration | tt | 0.3 | 1 | 0.3 |
 
-The sum is about 298 CPU minutes, above the aim of 200, so a machine of two
+The sum is about 300 CPU minutes, above the aim of 200, so a machine of two
 cores would need over two hours. The window samples are the largest part even
 on the held-driver array (1.3 against 4.3 minutes a sample), and the fourteen
 whole drivers still dominate every whole-circuit deck. The clean-clone CI run

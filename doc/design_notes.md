@@ -235,6 +235,61 @@ own. Three samples had a threshold beyond the 8 mV ends of the coarse ramp, and
 the bench then gave no figure for them. The cause of the spread is not yet
 analysed.
 
+**Boosted gate over a grounded bulk.** Once the stress figure counted the
+bulk (gate, drain and source against it), the stress bench at fast read
+2.077 V from gate to bulk on MIN, with MS as high and MGC's drain on the same
+node (run stress_fast_bulk_base, schematic). The kit's LV model gives no
+allowance for an inverted channel: its safe-operating limits VGS_MAX, VGD_MAX
+and VGB_MAX are all 1.6 V. MS, MIN and MGC now sit in an isolated p-well (DW).
+MWT, gated by g, ties the well to vin while the gate is boosted, and MWH, a
+thick-oxide NMOS gated by sa, grounds it in hold. A well tied to vin at all
+times would forward-bias the drain junction of MS in hold, where the top plate
+can lie at -0.12 V with vin at 0.9 V. sa rises only after g has fallen, so
+the two well switches never join vin to ground. The well falls from vin to
+ground after the sampling instant and pulls the held plate through the drain
+junction of MS in proportion to the sample. The sfdr bench at slow, 85 C gave
+69.14 dB against 73.96 dB in the sign-off run before the change, still above
+66 dB (run sfdr_slow85_final, schematic, made with the well's n-ring on
+vboost). The loss is not yet traced, and the well's swing is the first
+suspect.
+
+**No operating point at ss, 1.0 V, -20 C.** The stress deck stopped at its
+first time point, and ngspice named the pump's isolation-well diode. That
+diode was only where the solver gave up: with it removed the deck still
+failed, and with the switches removed it converged. The cause is the boot
+capacitor's top node nt, with g and gx, which floats while tracking and is
+held only by leakage far below gmin at ss, -20 C. A 10 Gohm resistor from nt
+to vdd, or rshunt, let the same deck converge (diagnostic copies only). The
+deck now presets nt and nb of both switches with the rail, as the detector
+decks do, and runs at ngspice's default tolerances.
+
+**Isolation diode outside its model.** The kit's isolbox is modelled for
+reverse bias only. Its area-capacitance diode has a saturation current of
+1e-25 A and no series resistance, so forward current grows without bound
+(4.8e12 A at 2 V in a DC sweep at -20 C). The pump's isolated p-well was on
+vdd and its n-ring on vboost, so the junction conducted forward while the rail
+started from zero. The n-ring is now on vdd with the well, so the junction
+stays at zero bias.
+
+**False operating points in the switch wells.** The switch's well is held
+only by MWT and MWH, and where neither conducts the isolbox model lets the
+solver settle on a false operating point. In the start-up deck at fast, which
+starts with every source at zero, it placed the well at -1.15 V and the inner
+node of the isolbox's well diode 10.8 V into the model's steep breakdown
+(nbv 0.1), and the run stopped at its first time step. A 270 kohm rhigh from
+the well to ground did not prevent it. With the n-ring on vboost the start-up
+deck ran at every corner, but the stress deck at ss, -20 C first found no
+operating point and, with the wells preset, then stalled at 197 ns in the
+same diode. The n-ring is therefore on vdd, the start-up deck starts the
+wells at ground, as at power-up, and the stress deck presets them at vin with
+the boot capacitors. Every other deck that holds the switches (convert,
+window, decision, sfdr and power) must be checked at each corner for this.
+
+**Trapezoidal ringing in the stress deck.** With the trapezoidal rule the
+stress deck at fast read 1.81 V on a DAC driver's stack node (nm1 under
+MMA2), where gear gives 1.64 V (run stress_fast_well and a diagnostic copy
+with gear). The deck keeps gear.
+
 ## 7 Whole circuit
 
 **Early termination lost at fast.** At fast (1.32 V, 85 C) the inputs at -32,
