@@ -176,7 +176,8 @@ on vboost the junction is forward-biased
 while the rail starts, where the kit's model
 does not hold} 3340 430 0 0 0.15 0.15 {}
 T {Reservoir} -60 970 0 0 0.4 0.4 {}
-T {the capacity of the boost rail: six MIM capacitors and ten thick-oxide NMOS gates} -60 1005 0 0 0.2 0.2 {}
+T {six MIM capacitors and ten thick-oxide NMOS gates, about 26 pF, sized for the burst of the present
+fourteen drivers} -60 1005 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=CR1 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
 N 0 1070 0 1040 {lab=vboost}
 C {lab_pin.sym} 0 1040 0 0 {name=l56 sig_type=std_logic lab=vboost}
@@ -223,10 +224,10 @@ N 860 1440 820 1440 {lab=vboost}
 C {lab_pin.sym} 820 1440 0 0 {name=l70 sig_type=std_logic lab=vboost}
 N 900 1440 940 1440 {lab=vss}
 C {lab_pin.sym} 940 1440 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {40u/10u, 4 fingers, about 1.8 pF of thick-
-oxide gate: the reservoir (26 pF in all)
-holds the burst of fourteen vcm gates under
-50 mV} 820 1530 0 0 0.15 0.15 {}
+T {40u/10u, 4 fingers, about 1.8 pF of
+thick-oxide gate: the reservoir (26 pF in
+all) holds the burst of fourteen vcm gates
+under 50 mV at tt} 820 1530 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 1440 0 0 {name=MR2 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1340 1410 1340 1380 {lab=vss}
 C {lab_pin.sym} 1340 1380 0 0 {name=l72 sig_type=std_logic lab=vss}
