@@ -71,7 +71,7 @@ signoff/pending lists every open item.
 | window width, no mismatch | 3.59 mV at tt, 3.59 mV at slow, 3.98 mV at fast | 2.6 to 4.6 mV | window at each corner, sign-off |
 | window width with mismatch inside -1.75 to 8.75 mV | 45 of 50 at -20 C, 42 of 50 at 85 C (unmet) | 46 of 50, slow | window, 50 samples each, sign-off |
 | slowest decision, 1.75 mV beyond a threshold | 2.34 ns at -20 C, 2.23 ns at 85 C | 4.0 ns, slow | decision, slow, sign-off |
-| SFDR, 1.7 Vpp at 1.015625 MHz | 73.96 dB | at least 66 dB, slow, 85 C | sfdr, slow, 85 C, sign-off |
+| SFDR, 1.7 Vpp at 1.015625 MHz | 68.16 dB | at least 66 dB, slow, 85 C | sfdr, slow, 85 C, sim (run sfdr_slow85_final) |
 | boost rail above 1.7 vdd after the first edge | 163.2 ns at tt, 213.5 ns at slow, 158.9 ns at fast | 400 ns | startup at each corner, sim (runs startup_tt_final, startup_slow_final, startup_fast_final) |
 | worst LV device voltage, full-scale step | 1.636 V in a DAC driver, 1.452 V in the switch (every terminal pair, bulk included) | 1.65 V, fast | stress, fast, sim (run stress_fast_final) |
 | total power at 10 MS/s | 327.4 uW | 400 uW at tt (stretch 250 uW, unmet) | power, tt, sign-off |

@@ -248,10 +248,9 @@ can lie at -0.12 V with vin at 0.9 V. sa rises only after g has fallen, so
 the two well switches never join vin to ground. The well falls from vin to
 ground after the sampling instant and pulls the held plate through the drain
 junction of MS in proportion to the sample. The sfdr bench at slow, 85 C gave
-69.14 dB against 73.96 dB in the sign-off run before the change, still above
-66 dB (run sfdr_slow85_final, schematic, made with the well's n-ring on
-vboost). The loss is not yet traced, and the well's swing is the first
-suspect.
+68.16 dB against 73.96 dB in the sign-off run before the change, still above
+66 dB (run sfdr_slow85_final, schematic). The loss is not yet traced, and the
+well's swing is the first suspect.
 
 **No operating point at ss, 1.0 V, -20 C.** The stress deck stopped at its
 first time point, and ngspice named the pump's isolation-well diode. That
@@ -261,7 +260,8 @@ capacitor's top node nt, with g and gx, which floats while tracking and is
 held only by leakage far below gmin at ss, -20 C. A 10 Gohm resistor from nt
 to vdd, or rshunt, let the same deck converge (diagnostic copies only). The
 deck now presets nt and nb of both switches with the rail, as the detector
-decks do, and runs at ngspice's default tolerances.
+decks do, and runs at ngspice's default tolerances (1.429 V at ss, 1.0 V,
+-20 C, run stress_slow_final, schematic).
 
 **Isolation diode outside its model.** The kit's isolbox is modelled for
 reverse bias only. Its area-capacitance diode has a saturation current of
@@ -282,8 +282,9 @@ deck ran at every corner, but the stress deck at ss, -20 C first found no
 operating point and, with the wells preset, then stalled at 197 ns in the
 same diode. The n-ring is therefore on vdd, the start-up deck starts the
 wells at ground, as at power-up, and the stress deck presets them at vin with
-the boot capacitors. Every other deck that holds the switches (convert,
-window, decision, sfdr and power) must be checked at each corner for this.
+the boot capacitors. The window and sfdr decks ran at slow with the wells
+(3.58 mV at -20 C, 68.16 dB at 85 C), and convert, decision and power have
+not been rerun yet.
 
 **Trapezoidal ringing in the stress deck.** With the trapezoidal rule the
 stress deck at fast read 1.81 V on a DAC driver's stack node (nm1 under
