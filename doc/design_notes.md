@@ -248,9 +248,13 @@ can lie at -0.12 V with vin at 0.9 V. sa rises only after g has fallen, so
 the two well switches never join vin to ground. The well falls from vin to
 ground after the sampling instant and pulls the held plate through the drain
 junction of MS in proportion to the sample. The sfdr bench at slow, 85 C gave
-68.16 dB against 73.96 dB in the sign-off run before the change, still above
-66 dB (run sfdr_slow85_final, schematic). The loss is not yet traced, and the
-well's swing is the first suspect.
+68.16 dB, still above 66 dB, with a track error of 1.713 LSB and a held swing
+of 1.6890 V (run sfdr_slow85_final, schematic). The same bench on the switch
+before the wells gave 73.96 dB, 1.149 LSB and 1.6927 V (run
+sfdr_slow85_base, in a copy of that commit). The well's fall after the
+sampling instant moves the held plate before the first comparison, which
+fits the larger track error and the smaller swing, and is the likely cause
+of the lost 5.8 dB. It is not mended yet.
 
 **No operating point at ss, 1.0 V, -20 C.** The stress deck stopped at its
 first time point, and ngspice named the pump's isolation-well diode. That
