@@ -62,7 +62,7 @@ def main(held=False):
             shift = "trk" if k == SHIFT_GROUP else "vss"
             driver = "dac_driver_held" if held and k != SHIFT_GROUP else "dac_driver"
             out.append(f"XD{side_name}{k} {bottom} {hi} {lo} en{k} trk {shift} "
-                       f"vref vcm vboost vdd vss {driver}")
+                       f"vref vcm vboost vdd vss {driver} units={count}")
         out.append(f"XC{side_name}8_1 {top} vcm cap_cmim w={side} l={side} m=1")
         out.append(f"XW{side_name}top {top} vss cparasitic C={TOP_WIRE_FF:g}f")
 

@@ -86,7 +86,8 @@ def array_spice():
         shift = "trk" if step == 2 else "vss"
         for top, bot, high, low in (("topp", f"bp{step}", "dn", "up"), ("topn", f"bn{step}", "up", "dn")):
             lines.append(f"xc{bot} {top} {bot} cap_cmim w={side:.4e} l={side:.4e}")
-            lines.append(f"xd{bot} {bot} {high} {low} en{step} trk {shift} vref vcm vboost vdd vss dac_driver")
+            lines.append(f"xd{bot} {bot} {high} {low} en{step} trk {shift} vref vcm vboost vdd vss dac_driver "
+                         f"units={units}")
     side = math.sqrt(20e-15 / 1.5e-3)
     lines += [f"xclp topp vcm cap_cmim w={side:.4e} l={side:.4e}",
               f"xcln topn vcm cap_cmim w={side:.4e} l={side:.4e}",
