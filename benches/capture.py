@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sicora import dac  # noqa: E402
-from sicora.spice import STDCELL_SPICE, Setup, SimulationError, read_wrdata, run, workdir  # noqa: E402
+from sicora.spice import ROOT, STDCELL_SPICE, Setup, SimulationError, read_wrdata, run, workdir  # noqa: E402
 
 # ---------------------------------------------------------------- timing (ns)
 T          = 1000 / 120
@@ -67,6 +67,7 @@ def build_deck(setup, arrivals):
         setup.header,
         setup.netlist,
         f".include {STDCELL_SPICE}",
+        f".include {ROOT / 'spice' / 'step_enables.spice'}",
         "",
         "* ------------------------------------------------ supplies and references",
         *dac.supplies(vdd, RAMP),
@@ -85,8 +86,9 @@ def build_deck(setup, arrivals):
         f"vsel sel_src 0 pwl({dac.pwl(select, vdd, EDGE)})",
         "rsel sel_src sel_in 50",
         "xselbuf sel sel_in vddl 0 sg13g2_buf_1",
-        "xengate en_l sel clk_logic vddl 0 sg13g2_and2_1",
-        "xendly en en_l vddl 0 sg13g2_dlygate4sd3_1",
+        "",
+        "* step enables as in the top level, step 1 alone selected",
+        "xenables clk_logic up_a dn_a sel 0 0 0 0 0 0 en en2 en3 en4 en5 en6 en7 vddl 0 step_enables",
         "",
         "* detector output stage (inverter 2u/4u) and its wire to the fourteen drivers",
         f"vup up_src 0 pwl({dac.pwl(up, vdd, EDGE)})",
@@ -99,12 +101,13 @@ def build_deck(setup, arrivals):
         "",
         "* logic read: kit buffer, then a falling-edge flop as synthesized (inverter on the clock)",
         "xupbuf up_a up vddl 0 sg13g2_buf_1",
+        "xdnbuf dn_a dn vddl 0 sg13g2_buf_1",
         "xclkinv clk_n clk_logic vddl 0 sg13g2_inv_1",
         "xread q clk_n up_a vddl vddl 0 sg13g2_dfrbpq_1",
         "",
         "* ------------------------------------------------ MSB drivers and array",
-        "xdn botn up dn en trk 0 vref vcm vboost vdd 0 dac_driver",
-        "xdp botp dn up en trk 0 vref vcm vboost vdd 0 dac_driver",
+        "xdn botn up dn en trk 0 vref vcm vboost vdd 0 dac_driver units=64",
+        "xdp botp dn up en trk 0 vref vcm vboost vdd 0 dac_driver units=64",
     ]
     for plate, top in (("botn", "topn"), ("botp", "topp")):
         lines += [f"xc{plate}_{unit} {top} {plate} cap_cmim w={side} l={side} m=1"

@@ -83,6 +83,7 @@ def build_deck(setup):
         setup.netlist,
         f".include {STDCELL_SPICE}",
         f".include {ROOT / 'spice' / 'cdac.spice'}",
+        f".include {ROOT / 'spice' / 'step_enables.spice'}",
         "",
         "* supplies and bench levels",
         *dac.supplies(vdd, RAMP),
@@ -94,7 +95,7 @@ def build_deck(setup):
         "xclklog clk_logic clk_core vddl 0 sg13g2_buf_1",
         "xpump clk_core vboost vdd 0 boost_pump",
         "",
-        "* track and step selects stand in for the logic's flops; enables as in the top level",
+        "* track and step selects stand in for the logic's flops",
         f"vtrk trk_src 0 pwl({dac.pwl(trk, vdd, EDGE, start=1)})",
         "rtrk trk_src trk_l 50",
         "xbtrk trk trk_l vddl 0 sg13g2_buf_8",
@@ -103,9 +104,7 @@ def build_deck(setup):
     for k in GROUPS:
         lines += [f"vsel{k} sel{k}_src 0 pwl({dac.pwl(selects[k], vdd, EDGE)})",
                   f"rsel{k} sel{k}_src sel{k}_in 50",
-                  f"xbsel{k} sel{k} sel{k}_in vddl 0 sg13g2_buf_1",
-                  f"xgate{k} en{k}_l sel{k} clk_logic vddl 0 sg13g2_and2_1",
-                  f"xdly{k} en{k} en{k}_l vddl 0 sg13g2_dlygate4sd3_1"]
+                  f"xbsel{k} sel{k} sel{k}_in vddl 0 sg13g2_buf_1"]
     lines.append("* detector output stages (inverter 2u/4u) and the logic's input buffers")
     for name in ("up", "dn"):
         lines += [f"v{name} {name}_src 0 pwl({dac.pwl(decisions[name], vdd, EDGE)})",
@@ -114,7 +113,12 @@ def build_deck(setup):
                   f"xp{name} {name} {name}_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1",
                   f"xn{name} {name} {name}_n 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1",
                   f"xl{name} {name}_logic {name} vddl 0 sg13g2_buf_1"]
+    selects_list = " ".join(f"sel{k}" for k in GROUPS)
+    enables_list = " ".join(f"en{k}" for k in GROUPS)
     lines += [
+        "",
+        "* step enables as in the top level",
+        f"xenables clk_logic up_logic dn_logic {selects_list} {enables_list} vddl 0 step_enables",
         "",
         "* input at the common mode through 50 ohm",
         "vinp inp_src 0 0.45",
