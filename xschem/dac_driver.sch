@@ -432,16 +432,16 @@ C {lab_pin.sym} 420 3370 0 0 {name=l159 sig_type=std_logic lab=shift}
 N 500 3370 540 3370 {lab=vss}
 C {lab_pin.sym} 540 3370 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {shift group in track, not timed} 420 3450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 3370 0 0 {name=MPN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 3370 0 0 {name=MPN3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 980 3340 980 3310 {lab=np}
 C {lab_pin.sym} 980 3310 0 0 {name=l161 sig_type=std_logic lab=np}
 N 980 3400 980 3430 {lab=vss}
 C {lab_pin.sym} 980 3430 0 0 {name=l162 sig_type=std_logic lab=vss}
-N 940 3370 900 3370 {lab=monb}
-C {lab_pin.sym} 900 3370 0 0 {name=l163 sig_type=std_logic lab=monb}
+N 940 3370 900 3370 {lab=gmx}
+C {lab_pin.sym} 900 3370 0 0 {name=l163 sig_type=std_logic lab=gmx}
 N 980 3370 1020 3370 {lab=vss}
 C {lab_pin.sym} 1020 3370 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {waits for the release, so vref never meets a boosted vcm gate} 900 3450 0 0 0.15 0.15 {}
+T {HV device on gmx, so gp waits until the vcm gate is pulled down} 900 3450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 3370 0 0 {name=MPP1 l=0.13u w="'max(0.3u,units*0.03u)'" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1460 3340 1460 3310 {lab=pp}
 C {lab_pin.sym} 1460 3310 0 0 {name=l165 sig_type=std_logic lab=pp}
