@@ -186,7 +186,7 @@ C {lab_pin.sym} 2940 1070 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {ql falls only in track} 2820 1150 0 0 0.15 0.15 {}
 T {Release node} -60 1370 0 0 0.4 0.4 {}
 T {mon is the source of the vcm gate pull-down. It sits at vdd while armed and at ground once decided or while the shift group tracks.} -60 1405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1570 0 0 {name=MDH l=0.13u w="'max(0.3u,units*0.04u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1570 0 0 {name=MDH l=0.13u w="'max(0.3u,units*0.08u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 1540 20 1510 {lab=mon}
 C {lab_pin.sym} 20 1510 0 0 {name=l65 sig_type=std_logic lab=mon}
 N 20 1600 20 1630 {lab=nd}
@@ -196,7 +196,7 @@ C {lab_pin.sym} -60 1570 0 0 {name=l67 sig_type=std_logic lab=hi}
 N 20 1570 60 1570 {lab=vss}
 C {lab_pin.sym} 60 1570 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {pulls mon with the decision itself, one stage ahead of the latch, scales with the vcm gate charge} -60 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1570 0 0 {name=MDL l=0.13u w="'max(0.3u,units*0.04u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1570 0 0 {name=MDL l=0.13u w="'max(0.3u,units*0.08u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 1540 500 1510 {lab=mon}
 C {lab_pin.sym} 500 1510 0 0 {name=l69 sig_type=std_logic lab=mon}
 N 500 1600 500 1630 {lab=nd}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 420 1570 0 0 {name=l71 sig_type=std_logic lab=lo}
 N 500 1570 540 1570 {lab=vss}
 C {lab_pin.sym} 540 1570 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {as MDH for a low decision} 420 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1570 0 0 {name=MDE l=0.13u w="'max(0.3u,units*0.06u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1570 0 0 {name=MDE l=0.13u w="'max(0.3u,units*0.12u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 980 1540 980 1510 {lab=nd}
 C {lab_pin.sym} 980 1510 0 0 {name=l73 sig_type=std_logic lab=nd}
 N 980 1600 980 1630 {lab=vss}
@@ -318,7 +318,7 @@ C {lab_pin.sym} 2460 1870 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {idle pull-down, minimum} 2340 1950 0 0 0.15 0.15 {}
 T {Level shifter to vboost} -60 2170 0 0 0.4 0.4 {}
 T {lsa falls when the vcm gate is released (step enabled, decision held or shift group in track)} -60 2205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2370 0 0 {name=MSA1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2370 0 0 {name=MSA1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 20 2340 20 2310 {lab=lsa}
 C {lab_pin.sym} 20 2310 0 0 {name=l117 sig_type=std_logic lab=lsa}
 N 20 2400 20 2430 {lab=vss}
@@ -327,8 +327,8 @@ N -20 2370 -60 2370 {lab=en}
 C {lab_pin.sym} -60 2370 0 0 {name=l119 sig_type=std_logic lab=en}
 N 20 2370 60 2370 {lab=vss}
 C {lab_pin.sym} 60 2370 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {releases on the step enable, gate at vdd only, so four times the cross pair} -60 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 2370 0 0 {name=MSA2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {releases on the step enable, gate at vdd only, so wide against the long cross pair} -60 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 2370 0 0 {name=MSA2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 500 2340 500 2310 {lab=lsa}
 C {lab_pin.sym} 500 2310 0 0 {name=l121 sig_type=std_logic lab=lsa}
 N 500 2400 500 2430 {lab=vss}
@@ -338,7 +338,7 @@ C {lab_pin.sym} 420 2370 0 0 {name=l123 sig_type=std_logic lab=monb}
 N 500 2370 540 2370 {lab=vss}
 C {lab_pin.sym} 540 2370 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {releases on a held decision or the shift} 420 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 2370 0 0 {name=MSB l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 2370 0 0 {name=MSB l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 980 2340 980 2310 {lab=lsb}
 C {lab_pin.sym} 980 2310 0 0 {name=l125 sig_type=std_logic lab=lsb}
 N 980 2400 980 2430 {lab=vss}
@@ -348,7 +348,7 @@ C {lab_pin.sym} 900 2370 0 0 {name=l127 sig_type=std_logic lab=idle}
 N 980 2370 1020 2370 {lab=vss}
 C {lab_pin.sym} 1020 2370 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {restores the boosted gate when idle, gate at vdd only} 900 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 2370 0 0 {name=MXA l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 2370 0 0 {name=MXA l=0.8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1460 2340 1460 2310 {lab=vboost}
 C {lab_pin.sym} 1460 2310 0 0 {name=l129 sig_type=std_logic lab=vboost}
 N 1460 2400 1460 2430 {lab=lsa}
@@ -357,8 +357,8 @@ N 1420 2370 1380 2370 {lab=lsb}
 C {lab_pin.sym} 1380 2370 0 0 {name=l131 sig_type=std_logic lab=lsb}
 N 1460 2370 1500 2370 {lab=vboost}
 C {lab_pin.sym} 1500 2370 0 1 {name=l132 sig_type=std_logic lab=vboost}
-T {cross pair, weak against the pull-downs at 1.0 V, slow} 1380 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 2370 0 0 {name=MXB l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cross pair, narrow and long so the pull-downs win at 1.0 V and slow with the rail at 1.9 V} 1380 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 2370 0 0 {name=MXB l=0.8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1940 2340 1940 2310 {lab=vboost}
 C {lab_pin.sym} 1940 2310 0 0 {name=l133 sig_type=std_logic lab=vboost}
 N 1940 2400 1940 2430 {lab=lsb}
@@ -400,7 +400,7 @@ C {lab_pin.sym} -60 2870 0 0 {name=l147 sig_type=std_logic lab=gmx}
 N 20 2870 60 2870 {lab=vboost}
 C {lab_pin.sym} 60 2870 0 1 {name=l148 sig_type=std_logic lab=vboost}
 T {charges the vcm gate within the track time, scales with MVCM} -60 2950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 2870 0 0 {name=MGN l=0.45u w="'max(0.3u,units*0.08u)'" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 2870 0 0 {name=MGN l=0.45u w="'max(0.3u,units*0.12u)'" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 500 2840 500 2810 {lab=gm}
 C {lab_pin.sym} 500 2810 0 0 {name=l149 sig_type=std_logic lab=gm}
 N 500 2900 500 2930 {lab=mon}
@@ -496,7 +496,7 @@ C {lab_pin.sym} 540 3870 0 1 {name=l184 sig_type=std_logic lab=vss}
 T {releases gn in track} 420 3950 0 0 0.15 0.15 {}
 T {Plate switches} -60 4170 0 0 0.4 0.4 {}
 T {widths in proportion to the units of the group for equal RC, floored at the kit minimum} -60 4205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4370 0 0 {name=MREF l=0.13u w="'3.06*max(0.15u,units*0.05u)'" ng="'max(1,floor(units/16))'" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4370 0 0 {name=MREF l=0.13u w="'max(0.67u,2.55*max(0.15u,units*0.059u))'" ng="'max(1,floor(units/8))'" m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 4340 20 4310 {lab=vref}
 C {lab_pin.sym} 20 4310 0 0 {name=l185 sig_type=std_logic lab=vref}
 N 20 4400 20 4430 {lab=bot}
@@ -505,8 +505,8 @@ N -20 4370 -60 4370 {lab=gp}
 C {lab_pin.sym} -60 4370 0 0 {name=l187 sig_type=std_logic lab=gp}
 N 20 4370 60 4370 {lab=vdd}
 C {lab_pin.sym} 60 4370 0 1 {name=l188 sig_type=std_logic lab=vdd}
-T {3.06 times MGND for equal on-resistance at tt, 359 ohm at 64 units} -60 4450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 4370 0 0 {name=MGND l=0.13u w="'max(0.15u,units*0.05u)'" ng="'max(1,floor(units/16))'" m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.55 times MGND in 1.2u fingers for equal on-resistance at tt, 357 ohm at 64 units, at least 0.67u to match MGND at its floor} -60 4450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 4370 0 0 {name=MGND l=0.13u w="'max(0.15u,units*0.059u)'" ng="'max(1,floor(units/8))'" m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 4340 500 4310 {lab=bot}
 C {lab_pin.sym} 500 4310 0 0 {name=l189 sig_type=std_logic lab=bot}
 N 500 4400 500 4430 {lab=vss}
@@ -515,7 +515,7 @@ N 460 4370 420 4370 {lab=gn}
 C {lab_pin.sym} 420 4370 0 0 {name=l191 sig_type=std_logic lab=gn}
 N 500 4370 540 4370 {lab=vss}
 C {lab_pin.sym} 540 4370 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {0.05u a unit, 359 ohm at tt and 410 ohm at slow for 64 units} 420 4450 0 0 0.15 0.15 {}
+T {0.059u a unit in 0.47u fingers, 359 ohm at tt and 434 ohm at slow for 64 units} 420 4450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 4370 0 0 {name=MVCM l=0.45u w="'max(0.3u,units*0.1875u)'" ng="'max(1,floor(units/16))'" m=1 model=sg13_hv_nmos spiceprefix=X}
 N 980 4340 980 4310 {lab=bot}
 C {lab_pin.sym} 980 4310 0 0 {name=l193 sig_type=std_logic lab=bot}
