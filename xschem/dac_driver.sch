@@ -226,7 +226,7 @@ C {lab_pin.sym} 1380 1570 0 0 {name=l79 sig_type=std_logic lab=shift}
 N 1460 1570 1500 1570 {lab=vss}
 C {lab_pin.sym} 1500 1570 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {releases the shift group in track, 29 ns to do it} 1380 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1570 0 0 {name=MU1 l=0.13u w="'max(0.3u,units*0.04u)'" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1570 0 0 {name=MU1 l=0.13u w="'max(0.3u,units*0.06u)'" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1940 1540 1940 1510 {lab=nu1}
 C {lab_pin.sym} 1940 1510 0 0 {name=l81 sig_type=std_logic lab=nu1}
 N 1940 1600 1940 1630 {lab=mon}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 1860 1570 0 0 {name=l83 sig_type=std_logic lab=qh}
 N 1940 1570 1980 1570 {lab=vdd}
 C {lab_pin.sym} 1980 1570 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {series pull-up, holds the armed gate at vdd and takes back its charge at arming} 1860 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1570 0 0 {name=MU2 l=0.13u w="'max(0.3u,units*0.04u)'" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1570 0 0 {name=MU2 l=0.13u w="'max(0.3u,units*0.06u)'" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 1540 2420 1510 {lab=nu2}
 C {lab_pin.sym} 2420 1510 0 0 {name=l85 sig_type=std_logic lab=nu2}
 N 2420 1600 2420 1630 {lab=nu1}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 2340 1570 0 0 {name=l87 sig_type=std_logic lab=ql}
 N 2420 1570 2460 1570 {lab=vdd}
 C {lab_pin.sym} 2460 1570 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {series pull-up, as MU1} 2340 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 1570 0 0 {name=MU3 l=0.13u w="'max(0.3u,units*0.04u)'" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 1570 0 0 {name=MU3 l=0.13u w="'max(0.3u,units*0.06u)'" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2900 1540 2900 1510 {lab=vdd}
 C {lab_pin.sym} 2900 1510 0 0 {name=l89 sig_type=std_logic lab=vdd}
 N 2900 1600 2900 1630 {lab=nu2}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 2820 1570 0 0 {name=l91 sig_type=std_logic lab=shift}
 N 2900 1570 2940 1570 {lab=vdd}
 C {lab_pin.sym} 2940 1570 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {series pull-up, restores mon after the shift group tracks} 2820 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1870 0 0 {name=MBP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1870 0 0 {name=MBP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 1840 20 1810 {lab=vdd}
 C {lab_pin.sym} 20 1810 0 0 {name=l93 sig_type=std_logic lab=vdd}
 N 20 1900 20 1930 {lab=monb}
@@ -265,8 +265,8 @@ N -20 1870 -60 1870 {lab=mon}
 C {lab_pin.sym} -60 1870 0 0 {name=l95 sig_type=std_logic lab=mon}
 N 20 1870 60 1870 {lab=vdd}
 C {lab_pin.sym} 60 1870 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {monb inverter, small loads} -60 1950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1870 0 0 {name=MBN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {monb inverter, weak pull-up for a low threshold, so the shift group returns to vcm sooner} -60 1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1870 0 0 {name=MBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 1840 500 1810 {lab=monb}
 C {lab_pin.sym} 500 1810 0 0 {name=l97 sig_type=std_logic lab=monb}
 N 500 1900 500 1930 {lab=vss}
@@ -275,7 +275,7 @@ N 460 1870 420 1870 {lab=mon}
 C {lab_pin.sym} 420 1870 0 0 {name=l99 sig_type=std_logic lab=mon}
 N 500 1870 540 1870 {lab=vss}
 C {lab_pin.sym} 540 1870 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {monb inverter, minimum} 420 1950 0 0 0.15 0.15 {}
+T {monb inverter, twice MBP} 420 1950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1870 0 0 {name=MIP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 980 1840 980 1810 {lab=vdd}
 C {lab_pin.sym} 980 1810 0 0 {name=l101 sig_type=std_logic lab=vdd}
@@ -318,7 +318,7 @@ C {lab_pin.sym} 2460 1870 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {idle pull-down, minimum} 2340 1950 0 0 0.15 0.15 {}
 T {Level shifter to vboost} -60 2170 0 0 0.4 0.4 {}
 T {lsa falls when the vcm gate is released (step enabled, decision held or shift group in track)} -60 2205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2370 0 0 {name=MSA1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2370 0 0 {name=MSA1 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 20 2340 20 2310 {lab=lsa}
 C {lab_pin.sym} 20 2310 0 0 {name=l117 sig_type=std_logic lab=lsa}
 N 20 2400 20 2430 {lab=vss}
@@ -327,8 +327,8 @@ N -20 2370 -60 2370 {lab=en}
 C {lab_pin.sym} -60 2370 0 0 {name=l119 sig_type=std_logic lab=en}
 N 20 2370 60 2370 {lab=vss}
 C {lab_pin.sym} 60 2370 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {releases on the step enable, gate at vdd only, so wide against the long cross pair} -60 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 2370 0 0 {name=MSA2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {releases on the step enable, gate at vdd only, so eight times the cross pair} -60 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 2370 0 0 {name=MSA2 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 500 2340 500 2310 {lab=lsa}
 C {lab_pin.sym} 500 2310 0 0 {name=l121 sig_type=std_logic lab=lsa}
 N 500 2400 500 2430 {lab=vss}
@@ -338,7 +338,7 @@ C {lab_pin.sym} 420 2370 0 0 {name=l123 sig_type=std_logic lab=monb}
 N 500 2370 540 2370 {lab=vss}
 C {lab_pin.sym} 540 2370 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {releases on a held decision or the shift} 420 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 2370 0 0 {name=MSB l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 2370 0 0 {name=MSB l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 980 2340 980 2310 {lab=lsb}
 C {lab_pin.sym} 980 2310 0 0 {name=l125 sig_type=std_logic lab=lsb}
 N 980 2400 980 2430 {lab=vss}
@@ -348,7 +348,7 @@ C {lab_pin.sym} 900 2370 0 0 {name=l127 sig_type=std_logic lab=idle}
 N 980 2370 1020 2370 {lab=vss}
 C {lab_pin.sym} 1020 2370 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {restores the boosted gate when idle, gate at vdd only} 900 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 2370 0 0 {name=MXA l=0.8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 2370 0 0 {name=MXA l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1460 2340 1460 2310 {lab=vboost}
 C {lab_pin.sym} 1460 2310 0 0 {name=l129 sig_type=std_logic lab=vboost}
 N 1460 2400 1460 2430 {lab=lsa}
@@ -357,8 +357,8 @@ N 1420 2370 1380 2370 {lab=lsb}
 C {lab_pin.sym} 1380 2370 0 0 {name=l131 sig_type=std_logic lab=lsb}
 N 1460 2370 1500 2370 {lab=vboost}
 C {lab_pin.sym} 1500 2370 0 1 {name=l132 sig_type=std_logic lab=vboost}
-T {cross pair, narrow and long so the pull-downs win at 1.0 V and slow with the rail at 1.9 V} 1380 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 2370 0 0 {name=MXB l=0.8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cross pair, an eighth of the pull-downs, which win at 1.0 V and slow with the rail at 2.1 V} 1380 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 2370 0 0 {name=MXB l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1940 2340 1940 2310 {lab=vboost}
 C {lab_pin.sym} 1940 2310 0 0 {name=l133 sig_type=std_logic lab=vboost}
 N 1940 2400 1940 2430 {lab=lsb}
