@@ -186,7 +186,7 @@ C {lab_pin.sym} 2940 1070 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {ql falls only in track} 2820 1150 0 0 0.15 0.15 {}
 T {Release node} -60 1370 0 0 0.4 0.4 {}
 T {mon is the source of the vcm gate pull-down. It sits at vdd while armed and at ground once decided or while the shift group tracks.} -60 1405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1570 0 0 {name=MDH l=0.13u w="'max(0.3u,units*0.08u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1570 0 0 {name=MDH l=0.13u w="'max(0.6u,units*0.08u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 1540 20 1510 {lab=mon}
 C {lab_pin.sym} 20 1510 0 0 {name=l65 sig_type=std_logic lab=mon}
 N 20 1600 20 1630 {lab=nd}
@@ -195,8 +195,8 @@ N -20 1570 -60 1570 {lab=hi}
 C {lab_pin.sym} -60 1570 0 0 {name=l67 sig_type=std_logic lab=hi}
 N 20 1570 60 1570 {lab=vss}
 C {lab_pin.sym} 60 1570 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {pulls mon with the decision itself, one stage ahead of the latch, scales with the vcm gate charge} -60 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1570 0 0 {name=MDL l=0.13u w="'max(0.3u,units*0.08u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pulls mon with the decision itself, one stage ahead of the latch, scales with the vcm gate charge, 0.6u floor keeps small groups ahead of their plate switches} -60 1650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1570 0 0 {name=MDL l=0.13u w="'max(0.6u,units*0.08u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 1540 500 1510 {lab=mon}
 C {lab_pin.sym} 500 1510 0 0 {name=l69 sig_type=std_logic lab=mon}
 N 500 1600 500 1630 {lab=nd}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 420 1570 0 0 {name=l71 sig_type=std_logic lab=lo}
 N 500 1570 540 1570 {lab=vss}
 C {lab_pin.sym} 540 1570 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {as MDH for a low decision} 420 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1570 0 0 {name=MDE l=0.13u w="'max(0.3u,units*0.12u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1570 0 0 {name=MDE l=0.13u w="'max(0.6u,units*0.12u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 980 1540 980 1510 {lab=nd}
 C {lab_pin.sym} 980 1510 0 0 {name=l73 sig_type=std_logic lab=nd}
 N 980 1600 980 1630 {lab=vss}
@@ -400,7 +400,7 @@ C {lab_pin.sym} -60 2870 0 0 {name=l147 sig_type=std_logic lab=gmx}
 N 20 2870 60 2870 {lab=vboost}
 C {lab_pin.sym} 60 2870 0 1 {name=l148 sig_type=std_logic lab=vboost}
 T {charges the vcm gate within the track time, scales with MVCM} -60 2950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 2870 0 0 {name=MGN l=0.45u w="'max(0.3u,units*0.12u)'" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 2870 0 0 {name=MGN l=0.45u w="'max(0.6u,units*0.12u)'" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 500 2840 500 2810 {lab=gm}
 C {lab_pin.sym} 500 2810 0 0 {name=l149 sig_type=std_logic lab=gm}
 N 500 2900 500 2930 {lab=mon}
@@ -412,7 +412,7 @@ C {lab_pin.sym} 540 2870 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {source at mon, so the gate sits at vdd while armed and falls with mon at a decision, scales} 420 2950 0 0 0.15 0.15 {}
 T {vref gate} -60 3170 0 0 0.4 0.4 {}
 T {gp low for a held high, or for the shift group in track once its vcm gate is released} -60 3205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3370 0 0 {name=MPN1 l=0.13u w="'max(0.3u,units*0.03u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3370 0 0 {name=MPN1 l=0.13u w="'max(0.15u,units*0.03u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 3340 20 3310 {lab=gp}
 C {lab_pin.sym} 20 3310 0 0 {name=l153 sig_type=std_logic lab=gp}
 N 20 3400 20 3430 {lab=vss}
@@ -422,7 +422,7 @@ C {lab_pin.sym} -60 3370 0 0 {name=l155 sig_type=std_logic lab=qh}
 N 20 3370 60 3370 {lab=vss}
 C {lab_pin.sym} 60 3370 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {pulls gp at a held high, scales with MREF} -60 3450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 3370 0 0 {name=MPN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 3370 0 0 {name=MPN2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 3340 500 3310 {lab=gp}
 C {lab_pin.sym} 500 3310 0 0 {name=l157 sig_type=std_logic lab=gp}
 N 500 3400 500 3430 {lab=np}
@@ -431,7 +431,7 @@ N 460 3370 420 3370 {lab=shift}
 C {lab_pin.sym} 420 3370 0 0 {name=l159 sig_type=std_logic lab=shift}
 N 500 3370 540 3370 {lab=vss}
 C {lab_pin.sym} 540 3370 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {shift group in track, not timed} 420 3450 0 0 0.15 0.15 {}
+T {shift group in track, long so that gp falls after gn at the start of track} 420 3450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 3370 0 0 {name=MPN3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 980 3340 980 3310 {lab=np}
 C {lab_pin.sym} 980 3310 0 0 {name=l161 sig_type=std_logic lab=np}
@@ -474,7 +474,7 @@ C {lab_pin.sym} 2460 3370 0 1 {name=l176 sig_type=std_logic lab=vdd}
 T {parallel with MPP2, scales} 2340 3450 0 0 0.15 0.15 {}
 T {Ground gate on the vref rail} -60 3670 0 0 0.4 0.4 {}
 T {gn swings to vref, so MGND has the 0.9 V of gate drive that MREF has at every supply} -60 3705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3870 0 0 {name=MNP l=0.13u w="'max(0.3u,units*0.015u)'" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3870 0 0 {name=MNP l=0.13u w="'max(0.15u,units*0.015u)'" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 3840 20 3810 {lab=vref}
 C {lab_pin.sym} 20 3810 0 0 {name=l177 sig_type=std_logic lab=vref}
 N 20 3900 20 3930 {lab=gn}
@@ -483,7 +483,7 @@ N -20 3870 -60 3870 {lab=xl}
 C {lab_pin.sym} -60 3870 0 0 {name=l179 sig_type=std_logic lab=xl}
 N 20 3870 60 3870 {lab=vdd}
 C {lab_pin.sym} 60 3870 0 1 {name=l180 sig_type=std_logic lab=vdd}
-T {one stage from xl, no wider so that gn stays behind the fall of the vcm gate} -60 3950 0 0 0.15 0.15 {}
+T {one stage from xl, no wider so that gn stays behind the fall of the vcm gate, minimum below 10 units} -60 3950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 3870 0 0 {name=MNN l=0.13u w="'max(0.15u,units*0.0125u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 3840 500 3810 {lab=gn}
 C {lab_pin.sym} 500 3810 0 0 {name=l181 sig_type=std_logic lab=gn}
