@@ -20,8 +20,8 @@ xmh1   vdd  hi      nh1   vss  sg13_lv_nmos  w=1u                               
 xmh2   nh1  vss     vss   vss  sg13_lv_nmos  w=1u                                         l=0.13u  ng=1                         m=1  $ as MH2, enable low
 xml1   vdd  lo      nl1   vss  sg13_lv_nmos  w=1u                                         l=0.13u  ng=1                         m=1  $ as ML1, loads lo
 xml2   nl1  vss     vss   vss  sg13_lv_nmos  w=1u                                         l=0.13u  ng=1                         m=1  $ as ML2, enable low
-xmdh   vdd  hi      nd    vss  sg13_lv_nmos  w='max(0.6u,units*0.08u)'                    l=0.13u  ng=1                         m=1  $ as MDH, loads hi
-xmdl   vdd  lo      nd    vss  sg13_lv_nmos  w='max(0.6u,units*0.08u)'                    l=0.13u  ng=1                         m=1  $ as MDL, loads lo
-xmde   nd   vss     vss   vss  sg13_lv_nmos  w='max(0.6u,units*0.12u)'                    l=0.13u  ng=1                         m=1  $ as MDE, enable low
+xmdh   vdd  hi      nd    vss  sg13_lv_nmos  w='max(1u,units*0.08u)'                      l=0.13u  ng=1                         m=1  $ as MDH, loads hi
+xmdl   vdd  lo      nd    vss  sg13_lv_nmos  w='max(1u,units*0.08u)'                      l=0.13u  ng=1                         m=1  $ as MDL, loads lo
+xmde   nd   vss     vss   vss  sg13_lv_nmos  w='max(1.5u,units*0.12u)'                    l=0.13u  ng=1                         m=1  $ as MDE, enable low
 
 .ends dac_driver_held

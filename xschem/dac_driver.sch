@@ -186,7 +186,7 @@ C {lab_pin.sym} 2940 1070 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {ql falls only in track} 2820 1150 0 0 0.15 0.15 {}
 T {Release node} -60 1370 0 0 0.4 0.4 {}
 T {mon is the source of the vcm gate pull-down. It sits at vdd while armed and at ground once decided or while the shift group tracks.} -60 1405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1570 0 0 {name=MDH l=0.13u w="'max(0.6u,units*0.08u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1570 0 0 {name=MDH l=0.13u w="'max(1u,units*0.08u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 1540 20 1510 {lab=mon}
 C {lab_pin.sym} 20 1510 0 0 {name=l65 sig_type=std_logic lab=mon}
 N 20 1600 20 1630 {lab=nd}
@@ -195,8 +195,8 @@ N -20 1570 -60 1570 {lab=hi}
 C {lab_pin.sym} -60 1570 0 0 {name=l67 sig_type=std_logic lab=hi}
 N 20 1570 60 1570 {lab=vss}
 C {lab_pin.sym} 60 1570 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {pulls mon with the decision itself, one stage ahead of the latch, scales with the vcm gate charge, 0.6u floor keeps small groups ahead of their plate switches} -60 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1570 0 0 {name=MDL l=0.13u w="'max(0.6u,units*0.08u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pulls mon with the decision itself, one stage ahead of the latch, scales with the vcm gate charge, 1u floor keeps small groups ahead of their plate switches} -60 1650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1570 0 0 {name=MDL l=0.13u w="'max(1u,units*0.08u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 1540 500 1510 {lab=mon}
 C {lab_pin.sym} 500 1510 0 0 {name=l69 sig_type=std_logic lab=mon}
 N 500 1600 500 1630 {lab=nd}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 420 1570 0 0 {name=l71 sig_type=std_logic lab=lo}
 N 500 1570 540 1570 {lab=vss}
 C {lab_pin.sym} 540 1570 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {as MDH for a low decision} 420 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1570 0 0 {name=MDE l=0.13u w="'max(0.6u,units*0.12u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1570 0 0 {name=MDE l=0.13u w="'max(1.5u,units*0.12u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 980 1540 980 1510 {lab=nd}
 C {lab_pin.sym} 980 1510 0 0 {name=l73 sig_type=std_logic lab=nd}
 N 980 1600 980 1630 {lab=vss}
@@ -400,7 +400,7 @@ C {lab_pin.sym} -60 2870 0 0 {name=l147 sig_type=std_logic lab=gmx}
 N 20 2870 60 2870 {lab=vboost}
 C {lab_pin.sym} 60 2870 0 1 {name=l148 sig_type=std_logic lab=vboost}
 T {charges the vcm gate within the track time, scales with MVCM} -60 2950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 2870 0 0 {name=MGN l=0.45u w="'max(0.6u,units*0.12u)'" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 2870 0 0 {name=MGN l=0.45u w="'max(1.5u,units*0.12u)'" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 500 2840 500 2810 {lab=gm}
 C {lab_pin.sym} 500 2810 0 0 {name=l149 sig_type=std_logic lab=gm}
 N 500 2900 500 2930 {lab=mon}
