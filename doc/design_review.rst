@@ -159,9 +159,16 @@ runs of one bench.
        switches and shifter of the 64-unit step, and fourteen equal vcm gates
        load the boost rail.
      - serious
-     - Not in. A lean driver scaled to each step was drafted but did not reach
-       a working first cut in this landing.
-     - open: pending rows dac_driver_scaling and dac_move
+     - The driver is an edited schematic of 49 devices (75 before) whose
+       switches, gate drivers, release stack and vcm gate driver take their
+       widths from a parameter units, 2^(7-k) for group k. The fourteen
+       drivers draw 0.99 pC a frame from the boost rail (2.08 pC before,
+       one-frame deck at tt with the rail held at 2.1 V).
+     - dac_settle at slow (sim, schematic): decision to plate 0.457 ns
+       against 0.5 ns, largest step error 0.031 LSB, every hand-over
+       breaks before it makes (0.032 ns); capture at slow (sim): 0
+       mismatches. The pump is not yet resized for the lighter load
+       (pending)
    * - R2
      - The next step's enable rose 90 ps before the stale decision fell at
        slow, so a driver could capture the previous step's decision.
@@ -191,9 +198,11 @@ runs of one bench.
      - serious
      - Cause found: the 28 mV common-mode kick of the latch tails returns
        through unequal bottom-plate impedances of the decided groups and
-       moves the window by 2.1 mV. The fix (equal on-resistance of the vref
-       and ground switches in every group) comes with the scaled driver and
-       is not in.
+       moves the window by 2.1 mV. The vref and ground switches of every
+       group now have equal on-resistance at tt, with the ground switch's
+       gate swinging to vref (ratio 0.98 to 1.06 at tt, up to 1.17 at slow
+       and 1.16 at fast). The window has not yet been measured inside a
+       conversion with it.
      - diagnostic convert deck at fast and a window search with the 64-unit
        group held decided (design notes, section 7). With the enable fix of
        R2 in, the on-level inputs at fast end early again (crossings run
@@ -228,9 +237,9 @@ runs of one bench.
      - The leaf schematics were typed out by scripts as grids of labelled
        devices.
      - minor
-     - The detector's schematic is now the edited source and its generator
-       is gone. The driver, pump and switch are still typed out, and no bench
-       has become a plain deck yet.
+     - The detector's and the driver's schematics are now the edited
+       sources and their generators are gone. The pump and switch are still
+       typed out, and no bench has become a plain deck yet.
      - not covered by a run
    * - 15
      - A new decision of the same sign as the stale one lands inside the
@@ -248,18 +257,24 @@ runs of one bench.
        depends on the difference between the vref and ground switch
        resistances within a decided group (241 and 167 ohm at fast).
      - serious
-     - To come with the scaled driver: equal on-resistance within each
-       group, with the ground switch's gate driven from a vref-level
-       inverter, which holds the ratio within 0.88 to 1.14 over corners.
-     - open: pending row window_in_conversion
+     - Equal on-resistance within each group at tt, with the ground
+       switch's gate driven from an inverter on vref. The ratio of ground to
+       vref switch resistance is 0.98 to 1.06 at tt, 1.08 to 1.17 at slow
+       and 1.12 to 1.16 at fast over the seven groups.
+     - DC deck of the switches at each corner (design notes, section 4);
+       the window in a conversion stays open (pending row
+       window_in_conversion)
    * - 17
      - The vcm switch's shifter draws about 140 fC a frame whatever the step,
        and 0.0625 um would be below the kit's minimum width for the smallest
        ground switch if it were scaled down from the largest.
      - minor
-     - To come with the scaled driver: shifter scaled with its group, widths
-       clamped at the kit's minimum.
-     - open: pending row dac_driver_scaling
+     - The shifter's buffer and the vcm gate driver scale with the group,
+       and every width is floored at the kit's minimum (0.15 um, 0.3 um for
+       HV devices). The shifter's cross pair and pull-downs stay at one size,
+       because they must flip at 1.0 V against the rail at every size.
+     - one-frame deck of the fourteen drivers at tt (0.99 against 2.08 pC a
+       frame from the boost rail)
 
 Cases 15 to 17 came from a review of the enable arming and the driver scaling
 against the specification, made with short decks of the enable path and the

@@ -70,6 +70,14 @@ schematics rely on this, so every MOSFET is simulated with its junction areas
 and perimeters. Zero areas would only reach the model if a value were given
 explicitly.
 
+**Top-level subcircuit parameter dropped by xschem.** With `top_is_subckt`
+xschem writes the top-level `.subckt` line from the cell's own symbol, if one
+exists, and ignores the symbol's template. It prints the pins for `@pinlist`
+and the bare text of any other `@` token that comes before `@symname`. The
+format of xschem/dac_driver.sym therefore reads `@name @pinlist @units=1
+@symname`, which declares `units=1` on the driver's `.subckt` line. The array
+places the driver from SPICE, so that format is never used for an instance.
+
 ## 3 Run time
 
 **Whole-circuit conversion slower than budgeted.** The convert bench at tt
@@ -133,8 +141,9 @@ their gates. While a step is enabled, the shifter now releases the vcm gate and
 an HV NMOS (MGMN) with its source on the mon node pulls it down, so a decision
 only has to pull mon to ground. A direct HV NMOS gated at vdd (0.69 ns) and an
 HV inverter sensing the gate (1.4 ns at slow) were tried first and were too
-slow. The delay is now 0.65 ns at slow in a one-driver deck and 0.69 ns in
-dac_settle at slow, still above the 0.5 ns budget (own row dac_move, pending).
+slow. The delay was then 0.65 ns at slow in a one-driver deck and 0.69 ns in
+dac_settle at slow, still above the 0.5 ns budget. The scaled driver below
+meets it.
 
 **Shift group late at slow.** After sampling, the vcm gate of the shift group
 stayed at its enabled level for about 2 ns at slow, so the group stayed near
@@ -153,6 +162,66 @@ the supplies from zero and let the pump start itself.
 top-plate common mode by about 1.25 mV while the step is enabled, and that fell
 inside the window used for the final value. The figure is now taken on the
 common mode, with the final value late in frame 0.
+
+**One driver size served every group.** Each of the fourteen drivers carried
+the 75 devices and the switches of the 64-unit step. The driver is now an
+edited schematic of 49 devices whose plate switches, gate drivers, release
+stack and vcm gate driver take their widths from a parameter units (1 to 64),
+floored at the kit's minimum width. The array passes units = 2^(7-k) to the
+driver of group k. In a one-frame deck of the fourteen drivers on ideal plate
+loads (tt, boost rail held at 2.1 V by a source, a deck run outside the benches
+and not kept), the drivers drew 0.99 pC a frame from the rail against 2.08 pC
+for the previous driver, and 1.21 against 3.72 pC from vdd. The final
+dac_settle run at slow gave 0.457 ns from decision to plate (0.69 ns before), a
+largest step error of 0.031 LSB, and 0.032 ns between every switch turning off
+and the next turning on (sim, schematic).
+
+**Unequal switch resistance within a group.** The ground switch's gate swung to
+vdd and the vref switch's to ground from a 0.9 V source, so their resistances
+differed by up to 1.44 to 1 at fast. The ground switch's gate driver now runs
+from vref, so both switches see 0.9 V of drive. A first sizing from one
+measured pair (3.06 times the NMOS width for the PMOS) gave ratios of 1.12 at
+64 units and 0.68 at 1 and 2 units at tt (DC deck of the switches, schematic,
+not kept), because the on-resistance per width changes with finger width
+differently for the two types, and sharply below 0.3 um. The NMOS now uses
+0.47 um fingers and the PMOS 2.55 times its width in 1.2 um fingers, with a 0.67 um
+floor that matches the NMOS at its 0.15 um floor. The ratio of ground to vref
+switch resistance is then 0.98 to 1.06 at tt, 1.08 to 1.17 at slow and 1.12 to
+1.16 at fast over the seven groups.
+
+**Shift group's vref switch met a boosted vcm gate.** In the first dac_settle
+run at slow the shift group's vref switch turned on 1.7 ns before its vcm gate
+had fallen at the start of track, because the vref gate's shift term waited
+only for monb, which rises long before the level shifter switches. The series
+device of that term is now an HV NMOS gated by gmx, and it is long, so that the
+vref gate also falls after a held ground gate at the start of track.
+
+**Enable alone did not flip the shifter at slow.** With 2 um pull-downs against
+a 0.5/0.5 um cross pair and the pump rail at 1.92 V, the enable (gate at 1.0 V)
+could not flip the shifter, and only the enable and a held decision together
+did. The vcm gate was therefore still boosted when the decision came, and the
+ground switch of the shift group met it for 0.39 ns (second dac_settle run at
+slow). The pull-downs are 4 um in two fingers.
+
+**Armed gate level not reached at slow.** While armed, the vcm gate is meant to
+sit at mon (vdd), but MGN then has its source at vdd and body effect leaves it
+near threshold with its gate at 1.9 V, so at slow the gate stays near the rail
+until the decision (one-driver transient deck at slow, schematic, not kept). An
+isolated well for MGN would fix it but adds an isolation diode to every driver,
+so instead the release stack and MGN were doubled, and the vcm gate falls from
+the boosted level at the decision. In the fourth and fifth dac_settle runs at
+slow the ground or vref gates of groups 4 to 7 still turned on up to 0.13 ns,
+then 25 ps, before their vcm gate had fallen below vcm + 0.4 V. The small
+groups' vref and ground gate drivers are now at minimum width, and the release
+stack and MGN have floors of 1 and 1.5 um. The sixth run breaks before it makes
+at every hand-over.
+
+**Shift group late after the stronger shifter.** A long cross pair (0.3/0.8 um)
+made the shifter flip at slow but raised its output slowly, so the shift group
+reached vcm only at the first comparison (third dac_settle run at slow, 94.6 mV
+of common-mode error). The cross pair is back at 0.5/0.5 um against the
+two-finger pull-downs, the monb inverter switches lower and the release pull-up is
+wider. The fourth run gave 0.02 mV.
 
 ## 5 Level detector benches
 
