@@ -5,7 +5,11 @@ V {}
 S {}
 E {}
 T {dac_driver} -700 -700 0 0 0.8 0.8 {}
-T {One bottom plate of the DAC. In track the plate sits at vcm, or at vref for the shift group. While its step is enabled the vcm gate is lowered to vdd, and the first decision takes the plate to vref (hi) or to ground (lo) and holds it there until the next track. Every width is an expression of units, the group's count of unit capacitors (1 to 64).} -700 -600 0 0 0.25 0.25 {}
+T {One bottom plate of the DAC. In track the plate sits at vcm, or at vref for the shift
+group. While its step is enabled the vcm gate is released to mon, which sits at vdd, and
+the first decision pulls mon and takes the plate to vref (hi) or to ground (lo), where it
+stays until the next track. Every width is an expression of units, the group's count of
+unit capacitors (1 to 64).} -700 -600 0 0 0.25 0.25 {}
 T {Ports} -700 -200 0 0 0.4 0.4 {}
 C {opin.sym} -600 -100 0 0 {name=p1 lab=bot}
 C {ipin.sym} -600 -50 0 0 {name=p2 lab=hi}
