@@ -55,7 +55,8 @@ N -20 570 -60 570 {lab=hi}
 C {lab_pin.sym} -60 570 0 0 {name=l11 sig_type=std_logic lab=hi}
 N 20 570 60 570 {lab=vss}
 C {lab_pin.sym} 60 570 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {hi arrives last, so it sits at xh, 1u for a light detector load} -60 650 0 0 0.15 0.15 {}
+T {hi arrives last, so it sits at xh, 1u for a light detector
+load} -60 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 570 0 0 {name=MH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 540 500 510 {lab=nh1}
 C {lab_pin.sym} 500 510 0 0 {name=l13 sig_type=std_logic lab=nh1}
@@ -105,7 +106,8 @@ N 2380 570 2340 570 {lab=xh}
 C {lab_pin.sym} 2340 570 0 0 {name=l31 sig_type=std_logic lab=xh}
 N 2420 570 2460 570 {lab=vdd}
 C {lab_pin.sym} 2460 570 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {drives the vref gate and the release pull-up, scales with them} 2340 650 0 0 0.15 0.15 {}
+T {drives the vref gate and the release pull-up, scales with
+them} 2340 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 570 0 0 {name=MHN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2900 540 2900 510 {lab=qh}
 C {lab_pin.sym} 2900 510 0 0 {name=l33 sig_type=std_logic lab=qh}
@@ -127,7 +129,8 @@ N -20 1070 -60 1070 {lab=lo}
 C {lab_pin.sym} -60 1070 0 0 {name=l39 sig_type=std_logic lab=lo}
 N 20 1070 60 1070 {lab=vss}
 C {lab_pin.sym} 60 1070 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {lo arrives last, so it sits at xl, 1u for a light detector load} -60 1150 0 0 0.15 0.15 {}
+T {lo arrives last, so it sits at xl, 1u for a light detector
+load} -60 1150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 1070 0 0 {name=ML2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 1040 500 1010 {lab=nl1}
 C {lab_pin.sym} 500 1010 0 0 {name=l41 sig_type=std_logic lab=nl1}
@@ -199,7 +202,9 @@ N -20 1570 -60 1570 {lab=hi}
 C {lab_pin.sym} -60 1570 0 0 {name=l67 sig_type=std_logic lab=hi}
 N 20 1570 60 1570 {lab=vss}
 C {lab_pin.sym} 60 1570 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {pulls mon with the decision itself, one stage ahead of the latch, scales with the vcm gate charge, 1u floor keeps small groups ahead of their plate switches} -60 1650 0 0 0.15 0.15 {}
+T {pulls mon with the decision itself, one stage ahead of the
+latch, scales with the vcm gate charge, 1u floor keeps small
+groups ahead of their plate switches} -60 1650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 1570 0 0 {name=MDL l=0.13u w="'max(1u,units*0.08u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 1540 500 1510 {lab=mon}
 C {lab_pin.sym} 500 1510 0 0 {name=l69 sig_type=std_logic lab=mon}
@@ -239,7 +244,8 @@ N 1900 1570 1860 1570 {lab=qh}
 C {lab_pin.sym} 1860 1570 0 0 {name=l83 sig_type=std_logic lab=qh}
 N 1940 1570 1980 1570 {lab=vdd}
 C {lab_pin.sym} 1980 1570 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {series pull-up, holds the armed gate at vdd and takes back its charge at arming} 1860 1650 0 0 0.15 0.15 {}
+T {series pull-up, holds the armed gate at vdd and takes back
+its charge at arming} 1860 1650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1570 0 0 {name=MU2 l=0.13u w="'max(0.3u,units*0.06u)'" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 1540 2420 1510 {lab=nu2}
 C {lab_pin.sym} 2420 1510 0 0 {name=l85 sig_type=std_logic lab=nu2}
@@ -269,7 +275,8 @@ N -20 1870 -60 1870 {lab=mon}
 C {lab_pin.sym} -60 1870 0 0 {name=l95 sig_type=std_logic lab=mon}
 N 20 1870 60 1870 {lab=vdd}
 C {lab_pin.sym} 60 1870 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {monb inverter, weak pull-up for a low threshold, so the shift group returns to vcm sooner} -60 1950 0 0 0.15 0.15 {}
+T {monb inverter, weak pull-up for a low threshold, so the
+shift group returns to vcm sooner} -60 1950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 1870 0 0 {name=MBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 1840 500 1810 {lab=monb}
 C {lab_pin.sym} 500 1810 0 0 {name=l97 sig_type=std_logic lab=monb}
@@ -331,7 +338,8 @@ N -20 2370 -60 2370 {lab=en}
 C {lab_pin.sym} -60 2370 0 0 {name=l119 sig_type=std_logic lab=en}
 N 20 2370 60 2370 {lab=vss}
 C {lab_pin.sym} 60 2370 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {releases on the step enable, gate at vdd only, so eight times the cross pair} -60 2450 0 0 0.15 0.15 {}
+T {releases on the step enable, gate at vdd only, so eight
+times the cross pair} -60 2450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 2370 0 0 {name=MSA2 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 500 2340 500 2310 {lab=lsa}
 C {lab_pin.sym} 500 2310 0 0 {name=l121 sig_type=std_logic lab=lsa}
@@ -361,7 +369,8 @@ N 1420 2370 1380 2370 {lab=lsb}
 C {lab_pin.sym} 1380 2370 0 0 {name=l131 sig_type=std_logic lab=lsb}
 N 1460 2370 1500 2370 {lab=vboost}
 C {lab_pin.sym} 1500 2370 0 1 {name=l132 sig_type=std_logic lab=vboost}
-T {cross pair, an eighth of the pull-downs, which win at 1.0 V and slow with the rail at 2.1 V} 1380 2450 0 0 0.15 0.15 {}
+T {cross pair, an eighth of the pull-downs, which win at 1.0 V
+and slow with the rail at 2.1 V} 1380 2450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 2370 0 0 {name=MXB l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1940 2340 1940 2310 {lab=vboost}
 C {lab_pin.sym} 1940 2310 0 0 {name=l133 sig_type=std_logic lab=vboost}
@@ -413,7 +422,8 @@ N 460 2870 420 2870 {lab=gmx}
 C {lab_pin.sym} 420 2870 0 0 {name=l151 sig_type=std_logic lab=gmx}
 N 500 2870 540 2870 {lab=vss}
 C {lab_pin.sym} 540 2870 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {source at mon, so the gate sits at vdd while armed and falls with mon at a decision, scales} 420 2950 0 0 0.15 0.15 {}
+T {source at mon, so the gate sits at vdd while armed and falls
+with mon at a decision, scales} 420 2950 0 0 0.15 0.15 {}
 T {vref gate} -60 3170 0 0 0.4 0.4 {}
 T {gp low for a held high, or for the shift group in track once its vcm gate is released} -60 3205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3370 0 0 {name=MPN1 l=0.13u w="'max(0.15u,units*0.03u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -435,7 +445,8 @@ N 460 3370 420 3370 {lab=shift}
 C {lab_pin.sym} 420 3370 0 0 {name=l159 sig_type=std_logic lab=shift}
 N 500 3370 540 3370 {lab=vss}
 C {lab_pin.sym} 540 3370 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {shift group in track, long so that gp falls after gn at the start of track} 420 3450 0 0 0.15 0.15 {}
+T {shift group in track, long so that gp falls after gn at the
+start of track} 420 3450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 3370 0 0 {name=MPN3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 980 3340 980 3310 {lab=np}
 C {lab_pin.sym} 980 3310 0 0 {name=l161 sig_type=std_logic lab=np}
@@ -445,7 +456,8 @@ N 940 3370 900 3370 {lab=gmx}
 C {lab_pin.sym} 900 3370 0 0 {name=l163 sig_type=std_logic lab=gmx}
 N 980 3370 1020 3370 {lab=vss}
 C {lab_pin.sym} 1020 3370 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {HV device on gmx, so gp waits until the vcm gate is pulled down} 900 3450 0 0 0.15 0.15 {}
+T {HV device on gmx, so gp waits until the vcm gate is pulled
+down} 900 3450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 3370 0 0 {name=MPP1 l=0.13u w="'max(0.3u,units*0.03u)'" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1460 3340 1460 3310 {lab=pp}
 C {lab_pin.sym} 1460 3310 0 0 {name=l165 sig_type=std_logic lab=pp}
@@ -487,7 +499,8 @@ N -20 3870 -60 3870 {lab=xl}
 C {lab_pin.sym} -60 3870 0 0 {name=l179 sig_type=std_logic lab=xl}
 N 20 3870 60 3870 {lab=vdd}
 C {lab_pin.sym} 60 3870 0 1 {name=l180 sig_type=std_logic lab=vdd}
-T {one stage from xl, no wider so that gn stays behind the fall of the vcm gate, minimum below 10 units} -60 3950 0 0 0.15 0.15 {}
+T {one stage from xl, no wider so that gn stays behind the fall
+of the vcm gate, minimum below 10 units} -60 3950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 3870 0 0 {name=MNN l=0.13u w="'max(0.15u,units*0.0125u)'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 3840 500 3810 {lab=gn}
 C {lab_pin.sym} 500 3810 0 0 {name=l181 sig_type=std_logic lab=gn}
@@ -509,7 +522,9 @@ N -20 4370 -60 4370 {lab=gp}
 C {lab_pin.sym} -60 4370 0 0 {name=l187 sig_type=std_logic lab=gp}
 N 20 4370 60 4370 {lab=vdd}
 C {lab_pin.sym} 60 4370 0 1 {name=l188 sig_type=std_logic lab=vdd}
-T {2.55 times MGND in 1.2u fingers for equal on-resistance at tt, 357 ohm at 64 units, at least 0.67u to match MGND at its floor} -60 4450 0 0 0.15 0.15 {}
+T {2.55 times MGND in 1.2u fingers for equal on-resistance at
+tt, 357 ohm at 64 units, at least 0.67u to match MGND at its
+floor} -60 4450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 4370 0 0 {name=MGND l=0.13u w="'max(0.15u,units*0.059u)'" ng="'max(1,floor(units/8))'" m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 4340 500 4310 {lab=bot}
 C {lab_pin.sym} 500 4310 0 0 {name=l189 sig_type=std_logic lab=bot}
@@ -519,7 +534,8 @@ N 460 4370 420 4370 {lab=gn}
 C {lab_pin.sym} 420 4370 0 0 {name=l191 sig_type=std_logic lab=gn}
 N 500 4370 540 4370 {lab=vss}
 C {lab_pin.sym} 540 4370 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {0.059u a unit in 0.47u fingers, 359 ohm at tt and 434 ohm at slow for 64 units} 420 4450 0 0 0.15 0.15 {}
+T {0.059u a unit in 0.47u fingers, 359 ohm at tt and 434 ohm at
+slow for 64 units} 420 4450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 4370 0 0 {name=MVCM l=0.45u w="'max(0.3u,units*0.1875u)'" ng="'max(1,floor(units/16))'" m=1 model=sg13_hv_nmos spiceprefix=X}
 N 980 4340 980 4310 {lab=bot}
 C {lab_pin.sym} 980 4310 0 0 {name=l193 sig_type=std_logic lab=bot}
@@ -529,7 +545,8 @@ N 940 4370 900 4370 {lab=gm}
 C {lab_pin.sym} 900 4370 0 0 {name=l195 sig_type=std_logic lab=gm}
 N 980 4370 1020 4370 {lab=vss}
 C {lab_pin.sym} 1020 4370 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {0.1875u a unit, 370 ohm at slow for 64 units with the gate at 1.7 vdd} 900 4450 0 0 0.15 0.15 {}
+T {0.1875u a unit, 370 ohm at slow for 64 units with the gate
+at 1.7 vdd} 900 4450 0 0 0.15 0.15 {}
 T {Estimated wire loads} -60 4670 0 0 0.4 0.4 {}
 T {per-unit part follows the switch widths} -60 4705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 4870 0 0 {name=CW1 model=cparasitic C="'1f+units*0.03f'" spiceprefix=X}
