@@ -62,7 +62,10 @@ logic bench and the logic flow are not built yet. Each row names its run:
 "sim" a `signoff sim signoff/sicora.toml BENCH --corner C` run of one bench.
 The sign-off rows were made with the previous DAC driver, one size for every
 group. The driver scaled to each group has so far run in dac_settle and
-capture at slow and in convert at tt. signoff/pending lists every open item.
+capture at slow and in convert at tt. In convert at tt (sim) it gave 12 good
+conversions, a largest error of 0.53 LSB after the fit and a reach of 0.873 V,
+with a fit gain of 1.0267 against 1.0190 before. signoff/pending lists every
+open item.
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
@@ -158,7 +161,7 @@ column counts the runs of the full sign-off, faults included.
 
 | Bench | Corner | CPU minutes | Runs in the sign-off | CPU minutes in all |
 |---|---|---|---|---|
-| convert | tt | 35.8 (run of benches/convert.py) | 3 | about 105 |
+| convert | tt | 25.3 (scaled driver, sim) | 3 | about 76 |
 | window (one sample or nominal run) | slow | 1.3 | 103 | about 134 |
 | decision | slow, -20 C | 5.9 | 2 | 11.4 |
 | sfdr | slow, 85 C | 10.0 | 1 | 10.0 |
@@ -170,10 +173,10 @@ column counts the runs of the full sign-off, faults included.
 | enable_order | slow | 0.5 | 2 | 1.0 |
 | level detector configuration | tt | 0.3 | 1 | 0.3 |
 
-The sum is about 298 CPU minutes, above the aim of 200, so a machine of two
-cores would need over two hours. The window samples are the largest part even
-on the held-driver array (1.3 against 4.3 minutes a sample), and the fourteen
-whole drivers still dominate every whole-circuit deck. The clean-clone CI run
+The sum is about 275 CPU minutes, above the aim of 200, so a machine of two
+cores would need over two hours. The decision, sfdr, power, startup and stress
+benches have not been timed again with the scaled driver. The window samples
+are the largest part (1.3 minutes a sample on the held-driver array). The clean-clone CI run
 took 4671 s on 8 cores that other runs of this landing shared (crossings and
 the README's conversion), and its startup runs hit their 5-minute time-out
 there, so it ended in SIGNOFF FAIL on boost_startup alone; the time-out is now

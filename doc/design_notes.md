@@ -96,7 +96,8 @@ option sets were tried on the first 830 ns of the same deck, one thread each:
 
 The defaults stay, and the convert bench is allowed 90 minutes a corner. With
 the enlarged boost pump and the final driver the same bench took 35 minutes at
-tt and 36 minutes at fast.
+tt and 36 minutes at fast. With the driver scaled to each group it took 25.3
+minutes at tt (signoff sim, loaded machine).
 
 **Operating point failed at slow.** The whole-circuit deck found no operating
 point at slow (time step too small in the pump's isolation-well diode). The
