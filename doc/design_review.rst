@@ -163,12 +163,12 @@ runs of one bench.
        switches, gate drivers, release stack and vcm gate driver take their
        widths from a parameter units, 2^(7-k) for group k. The fourteen
        drivers draw 0.99 pC a frame from the boost rail (2.08 pC before,
-       one-frame deck at tt with the rail held at 2.1 V).
+       one-frame deck at tt with the rail held at 2.1 V, not kept).
      - dac_settle at slow (sim, schematic): decision to plate 0.457 ns
        against 0.5 ns, largest step error 0.031 LSB, every hand-over
        breaks before it makes (0.032 ns); capture at slow (sim): 0
        mismatches. The pump is not yet resized for the lighter load
-       (pending)
+       (pending row boost_pump_load)
    * - R2
      - The next step's enable rose 90 ps before the stale decision fell at
        slow, so a driver could capture the previous step's decision.
@@ -261,8 +261,8 @@ runs of one bench.
        switch's gate driven from an inverter on vref. The ratio of ground to
        vref switch resistance is 0.98 to 1.06 at tt, 1.08 to 1.17 at slow
        and 1.12 to 1.16 at fast over the seven groups.
-     - DC deck of the switches at each corner (design notes, section 4);
-       the window in a conversion stays open (pending row
+     - DC deck of the switches at each corner, not kept (design notes,
+       section 4); the window in a conversion stays open (pending row
        window_in_conversion)
    * - 17
      - The vcm switch's shifter draws about 140 fC a frame whatever the step,
@@ -270,11 +270,11 @@ runs of one bench.
        ground switch if it were scaled down from the largest.
      - minor
      - The shifter's buffer and the vcm gate driver scale with the group,
-       and every width is floored at the kit's minimum (0.15 um, 0.3 um for
-       HV devices). The shifter's cross pair and pull-downs stay at one size,
+       and no width falls below the kit's minimum (0.15 um, 0.3 um for HV
+       devices). The shifter's cross pair and pull-downs stay at one size,
        because they must flip at 1.0 V against the rail at every size.
-     - one-frame deck of the fourteen drivers at tt (0.99 against 2.08 pC a
-       frame from the boost rail)
+     - one-frame deck of the fourteen drivers at tt, not kept (0.99 against
+       2.08 pC a frame from the boost rail)
 
 Cases 15 to 17 came from a review of the enable arming and the driver scaling
 against the specification, made with short decks of the enable path and the
