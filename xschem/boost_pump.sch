@@ -59,7 +59,7 @@ C {lab_pin.sym} 1260 0 0 0 {name=l15 sig_type=std_logic lab=c1}
 N 1340 0 1380 0 {lab=vss}
 C {lab_pin.sym} 1380 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {1.5u/0.13u: second phase} 1260 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=MDAP w=12.0u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=MDAP w=6.0u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 310 20 280 {lab=vdd}
 C {lab_pin.sym} 20 280 0 0 {name=l17 sig_type=std_logic lab=vdd}
 N 20 370 20 400 {lab=ba}
@@ -68,9 +68,9 @@ N -20 340 -60 340 {lab=c2}
 C {lab_pin.sym} -60 340 0 0 {name=l19 sig_type=std_logic lab=c2}
 N 20 340 60 340 {lab=vdd}
 C {lab_pin.sym} 60 340 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {12u/0.13u, 3 fingers: swings the 2 pF bottom
+T {6u/0.13u, 2 fingers: swings the 1 pF bottom
 plate ba in about 0.4 ns} -60 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 340 0 0 {name=MDAN w=6.0u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 340 0 0 {name=MDAN w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 460 310 460 280 {lab=ba}
 C {lab_pin.sym} 460 280 0 0 {name=l21 sig_type=std_logic lab=ba}
 N 460 370 460 400 {lab=vss}
@@ -79,9 +79,9 @@ N 420 340 380 340 {lab=c2}
 C {lab_pin.sym} 380 340 0 0 {name=l23 sig_type=std_logic lab=c2}
 N 460 340 500 340 {lab=vss}
 C {lab_pin.sym} 500 340 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {6u/0.13u, 2 fingers: pulls ba down as fast
+T {3u/0.13u: pulls ba down as fast
 as MDAP pulls it up} 380 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 340 0 0 {name=MDBP w=12.0u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 340 0 0 {name=MDBP w=6.0u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 900 310 900 280 {lab=vdd}
 C {lab_pin.sym} 900 280 0 0 {name=l25 sig_type=std_logic lab=vdd}
 N 900 370 900 400 {lab=bb}
@@ -90,8 +90,8 @@ N 860 340 820 340 {lab=c1}
 C {lab_pin.sym} 820 340 0 0 {name=l27 sig_type=std_logic lab=c1}
 N 900 340 940 340 {lab=vdd}
 C {lab_pin.sym} 940 340 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {12u/0.13u, 3 fingers: as MDAP, for bb} 820 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 340 0 0 {name=MDBN w=6.0u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6u/0.13u, 2 fingers: as MDAP, for bb} 820 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 340 0 0 {name=MDBN w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1340 310 1340 280 {lab=bb}
 C {lab_pin.sym} 1340 280 0 0 {name=l29 sig_type=std_logic lab=bb}
 N 1340 370 1340 400 {lab=vss}
@@ -100,23 +100,23 @@ N 1300 340 1260 340 {lab=c1}
 C {lab_pin.sym} 1260 340 0 0 {name=l31 sig_type=std_logic lab=c1}
 N 1340 340 1380 340 {lab=vss}
 C {lab_pin.sym} 1380 340 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {6u/0.13u, 2 fingers: as MDAN, for bb} 1260 430 0 0 0.15 0.15 {}
+T {3u/0.13u: as MDAN, for bb} 1260 430 0 0 0.15 0.15 {}
 T {Flying capacitors} 2140 -130 0 0 0.4 0.4 {}
 T {ta and tb swing between vdd and twice vdd} 2140 -95 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CFA model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CFA model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
 N 2200 -30 2200 -60 {lab=ta}
 C {lab_pin.sym} 2200 -60 0 0 {name=l33 sig_type=std_logic lab=ta}
 N 2200 30 2200 60 {lab=ba}
 C {lab_pin.sym} 2200 60 0 0 {name=l34 sig_type=std_logic lab=ba}
-T {36u x 36u, 2.0 pF: a quarter of the
-reservoir's charge a cycle, so the rail
-starts within 300 ns at slow} 2140 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2640 0 0 0 {name=CFB model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
+T {26u x 26u, 1.0 pF: sized with the scaled
+drivers' load of about 1 pC a frame, so the
+rail still starts within 300 ns at slow} 2140 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2640 0 0 0 {name=CFB model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
 N 2640 -30 2640 -60 {lab=tb}
 C {lab_pin.sym} 2640 -60 0 0 {name=l35 sig_type=std_logic lab=tb}
 N 2640 30 2640 60 {lab=bb}
 C {lab_pin.sym} 2640 60 0 0 {name=l36 sig_type=std_logic lab=bb}
-T {36u x 36u, 2.0 pF: matches CFA} 2580 90 0 0 0.15 0.15 {}
+T {26u x 26u, 1.0 pF: matches CFA} 2580 90 0 0 0.15 0.15 {}
 T {Transfer devices} 3340 -130 0 0 0.4 0.4 {}
 T {cross-coupled LV pairs in isolated wells} 3340 -95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=MNA w=4.0u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -176,15 +176,14 @@ on vboost the junction is forward-biased
 while the rail starts, where the kit's model
 does not hold} 3340 430 0 0 0.15 0.15 {}
 T {Reservoir} -60 970 0 0 0.4 0.4 {}
-T {six MIM capacitors and ten thick-oxide NMOS gates, about 26 pF, sized for the burst of the present
-fourteen drivers} -60 1005 0 0 0.2 0.2 {}
+T {eleven MIM capacitors, about 15 pF, for the burst of the fourteen scaled drivers' vcm gates at the start of track}  -60 1005 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=CR1 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
 N 0 1070 0 1040 {lab=vboost}
 C {lab_pin.sym} 0 1040 0 0 {name=l56 sig_type=std_logic lab=vboost}
 N 0 1130 0 1160 {lab=vss}
 C {lab_pin.sym} 0 1160 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {30u x 30u, 1.35 pF: MIM share of the
-reservoir} -60 1190 0 0 0.15 0.15 {}
+T {30u x 30u, 1.35 pF: eleven hold the
+rail's dip under 50 mV} -60 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 440 1100 0 0 {name=CR2 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
 N 440 1070 440 1040 {lab=vboost}
 C {lab_pin.sym} 440 1040 0 0 {name=l58 sig_type=std_logic lab=vboost}
@@ -215,109 +214,36 @@ C {lab_pin.sym} 440 1380 0 0 {name=l66 sig_type=std_logic lab=vboost}
 N 440 1470 440 1500 {lab=vss}
 C {lab_pin.sym} 440 1500 0 0 {name=l67 sig_type=std_logic lab=vss}
 T {30u x 30u: as CR1} 380 1530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 1440 0 0 {name=MR1 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 900 1410 900 1380 {lab=vss}
-C {lab_pin.sym} 900 1380 0 0 {name=l68 sig_type=std_logic lab=vss}
-N 900 1470 900 1500 {lab=vss}
-C {lab_pin.sym} 900 1500 0 0 {name=l69 sig_type=std_logic lab=vss}
-N 860 1440 820 1440 {lab=vboost}
-C {lab_pin.sym} 820 1440 0 0 {name=l70 sig_type=std_logic lab=vboost}
-N 900 1440 940 1440 {lab=vss}
-C {lab_pin.sym} 940 1440 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {40u/10u, 4 fingers, about 1.8 pF of
-thick-oxide gate: the reservoir (26 pF in
-all) holds the burst of fourteen vcm gates
-under 50 mV at tt} 820 1530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 1440 0 0 {name=MR2 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1340 1410 1340 1380 {lab=vss}
-C {lab_pin.sym} 1340 1380 0 0 {name=l72 sig_type=std_logic lab=vss}
-N 1340 1470 1340 1500 {lab=vss}
-C {lab_pin.sym} 1340 1500 0 0 {name=l73 sig_type=std_logic lab=vss}
-N 1300 1440 1260 1440 {lab=vboost}
-C {lab_pin.sym} 1260 1440 0 0 {name=l74 sig_type=std_logic lab=vboost}
-N 1340 1440 1380 1440 {lab=vss}
-C {lab_pin.sym} 1380 1440 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {40u/10u, 4 fingers: as MR1} 1260 1530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1780 0 0 {name=MR3 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 1750 20 1720 {lab=vss}
-C {lab_pin.sym} 20 1720 0 0 {name=l76 sig_type=std_logic lab=vss}
-N 20 1810 20 1840 {lab=vss}
-C {lab_pin.sym} 20 1840 0 0 {name=l77 sig_type=std_logic lab=vss}
-N -20 1780 -60 1780 {lab=vboost}
-C {lab_pin.sym} -60 1780 0 0 {name=l78 sig_type=std_logic lab=vboost}
-N 20 1780 60 1780 {lab=vss}
-C {lab_pin.sym} 60 1780 0 1 {name=l79 sig_type=std_logic lab=vss}
-T {40u/10u, 4 fingers: as MR1} -60 1870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 1780 0 0 {name=MR4 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 460 1750 460 1720 {lab=vss}
-C {lab_pin.sym} 460 1720 0 0 {name=l80 sig_type=std_logic lab=vss}
-N 460 1810 460 1840 {lab=vss}
-C {lab_pin.sym} 460 1840 0 0 {name=l81 sig_type=std_logic lab=vss}
-N 420 1780 380 1780 {lab=vboost}
-C {lab_pin.sym} 380 1780 0 0 {name=l82 sig_type=std_logic lab=vboost}
-N 460 1780 500 1780 {lab=vss}
-C {lab_pin.sym} 500 1780 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {40u/10u, 4 fingers: as MR1} 380 1870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 1780 0 0 {name=MR5 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 900 1750 900 1720 {lab=vss}
-C {lab_pin.sym} 900 1720 0 0 {name=l84 sig_type=std_logic lab=vss}
-N 900 1810 900 1840 {lab=vss}
-C {lab_pin.sym} 900 1840 0 0 {name=l85 sig_type=std_logic lab=vss}
-N 860 1780 820 1780 {lab=vboost}
-C {lab_pin.sym} 820 1780 0 0 {name=l86 sig_type=std_logic lab=vboost}
-N 900 1780 940 1780 {lab=vss}
-C {lab_pin.sym} 940 1780 0 1 {name=l87 sig_type=std_logic lab=vss}
-T {40u/10u, 4 fingers: as MR1} 820 1870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 1780 0 0 {name=MR6 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1340 1750 1340 1720 {lab=vss}
-C {lab_pin.sym} 1340 1720 0 0 {name=l88 sig_type=std_logic lab=vss}
-N 1340 1810 1340 1840 {lab=vss}
-C {lab_pin.sym} 1340 1840 0 0 {name=l89 sig_type=std_logic lab=vss}
-N 1300 1780 1260 1780 {lab=vboost}
-C {lab_pin.sym} 1260 1780 0 0 {name=l90 sig_type=std_logic lab=vboost}
-N 1340 1780 1380 1780 {lab=vss}
-C {lab_pin.sym} 1380 1780 0 1 {name=l91 sig_type=std_logic lab=vss}
-T {40u/10u, 4 fingers: as MR1} 1260 1870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2120 0 0 {name=MR7 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 2090 20 2060 {lab=vss}
-C {lab_pin.sym} 20 2060 0 0 {name=l92 sig_type=std_logic lab=vss}
-N 20 2150 20 2180 {lab=vss}
-C {lab_pin.sym} 20 2180 0 0 {name=l93 sig_type=std_logic lab=vss}
-N -20 2120 -60 2120 {lab=vboost}
-C {lab_pin.sym} -60 2120 0 0 {name=l94 sig_type=std_logic lab=vboost}
-N 20 2120 60 2120 {lab=vss}
-C {lab_pin.sym} 60 2120 0 1 {name=l95 sig_type=std_logic lab=vss}
-T {40u/10u, 4 fingers: as MR1} -60 2210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 2120 0 0 {name=MR8 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 460 2090 460 2060 {lab=vss}
-C {lab_pin.sym} 460 2060 0 0 {name=l96 sig_type=std_logic lab=vss}
-N 460 2150 460 2180 {lab=vss}
-C {lab_pin.sym} 460 2180 0 0 {name=l97 sig_type=std_logic lab=vss}
-N 420 2120 380 2120 {lab=vboost}
-C {lab_pin.sym} 380 2120 0 0 {name=l98 sig_type=std_logic lab=vboost}
-N 460 2120 500 2120 {lab=vss}
-C {lab_pin.sym} 500 2120 0 1 {name=l99 sig_type=std_logic lab=vss}
-T {40u/10u, 4 fingers: as MR1} 380 2210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 2120 0 0 {name=MR9 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 900 2090 900 2060 {lab=vss}
-C {lab_pin.sym} 900 2060 0 0 {name=l100 sig_type=std_logic lab=vss}
-N 900 2150 900 2180 {lab=vss}
-C {lab_pin.sym} 900 2180 0 0 {name=l101 sig_type=std_logic lab=vss}
-N 860 2120 820 2120 {lab=vboost}
-C {lab_pin.sym} 820 2120 0 0 {name=l102 sig_type=std_logic lab=vboost}
-N 900 2120 940 2120 {lab=vss}
-C {lab_pin.sym} 940 2120 0 1 {name=l103 sig_type=std_logic lab=vss}
-T {40u/10u, 4 fingers: as MR1} 820 2210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 2120 0 0 {name=MR10 w=40.0u l=10.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1340 2090 1340 2060 {lab=vss}
-C {lab_pin.sym} 1340 2060 0 0 {name=l104 sig_type=std_logic lab=vss}
-N 1340 2150 1340 2180 {lab=vss}
-C {lab_pin.sym} 1340 2180 0 0 {name=l105 sig_type=std_logic lab=vss}
-N 1300 2120 1260 2120 {lab=vboost}
-C {lab_pin.sym} 1260 2120 0 0 {name=l106 sig_type=std_logic lab=vboost}
-N 1340 2120 1380 2120 {lab=vss}
-C {lab_pin.sym} 1380 2120 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {40u/10u, 4 fingers: as MR1} 1260 2210 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 880 1440 0 0 {name=CR7 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+N 880 1410 880 1380 {lab=vboost}
+C {lab_pin.sym} 880 1380 0 0 {name=l300 sig_type=std_logic lab=vboost}
+N 880 1470 880 1500 {lab=vss}
+C {lab_pin.sym} 880 1500 0 0 {name=l301 sig_type=std_logic lab=vss}
+T {30u x 30u: as CR1} 820 1530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1320 1440 0 0 {name=CR8 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+N 1320 1410 1320 1380 {lab=vboost}
+C {lab_pin.sym} 1320 1380 0 0 {name=l302 sig_type=std_logic lab=vboost}
+N 1320 1470 1320 1500 {lab=vss}
+C {lab_pin.sym} 1320 1500 0 0 {name=l303 sig_type=std_logic lab=vss}
+T {30u x 30u: as CR1} 1260 1530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1780 0 0 {name=CR9 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+N 0 1750 0 1720 {lab=vboost}
+C {lab_pin.sym} 0 1720 0 0 {name=l304 sig_type=std_logic lab=vboost}
+N 0 1810 0 1840 {lab=vss}
+C {lab_pin.sym} 0 1840 0 0 {name=l305 sig_type=std_logic lab=vss}
+T {30u x 30u: as CR1} -60 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 440 1780 0 0 {name=CR10 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+N 440 1750 440 1720 {lab=vboost}
+C {lab_pin.sym} 440 1720 0 0 {name=l306 sig_type=std_logic lab=vboost}
+N 440 1810 440 1840 {lab=vss}
+C {lab_pin.sym} 440 1840 0 0 {name=l307 sig_type=std_logic lab=vss}
+T {30u x 30u: as CR1} 380 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 880 1780 0 0 {name=CR11 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+N 880 1750 880 1720 {lab=vboost}
+C {lab_pin.sym} 880 1720 0 0 {name=l308 sig_type=std_logic lab=vboost}
+N 880 1810 880 1840 {lab=vss}
+C {lab_pin.sym} 880 1840 0 0 {name=l309 sig_type=std_logic lab=vss}
+T {30u x 30u: as CR1} 820 1870 0 0 0.15 0.15 {}
 T {Estimated wire loads} -60 2470 0 0 0.4 0.4 {}
 T {to substrate with the MIM bottom plates (about 8 aF/um2), dropped once the pump is drawn} -60 2505 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2600 0 0 {name=CW1 model=cparasitic C=1.0f spiceprefix=X}

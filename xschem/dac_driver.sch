@@ -513,7 +513,7 @@ C {lab_pin.sym} 540 3870 0 1 {name=l184 sig_type=std_logic lab=vss}
 T {releases gn in track} 420 3950 0 0 0.15 0.15 {}
 T {Plate switches} -60 4170 0 0 0.4 0.4 {}
 T {widths in proportion to the units of the group for equal RC, floored at the kit minimum} -60 4205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4370 0 0 {name=MREF l=0.13u w="'max(0.67u,2.55*max(0.15u,units*0.059u))'" ng="'max(1,floor(units/8))'" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4370 0 0 {name=MREF l=0.13u w="'max(0.67u,2.2*max(0.15u,units*0.059u))'" ng="'max(1,floor(units/8))'" m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 4340 20 4310 {lab=vref}
 C {lab_pin.sym} 20 4310 0 0 {name=l185 sig_type=std_logic lab=vref}
 N 20 4400 20 4430 {lab=bot}
@@ -522,9 +522,10 @@ N -20 4370 -60 4370 {lab=gp}
 C {lab_pin.sym} -60 4370 0 0 {name=l187 sig_type=std_logic lab=gp}
 N 20 4370 60 4370 {lab=vdd}
 C {lab_pin.sym} 60 4370 0 1 {name=l188 sig_type=std_logic lab=vdd}
-T {2.55 times MGND in 1.2u fingers for equal on-resistance at
-tt, 357 ohm at 64 units, at least 0.67u to match MGND at its
-floor} -60 4450 0 0 0.15 0.15 {}
+T {2.2 times MGND, about 1.15 times its on-resistance at tt. The
+latch edge kicks both top plates, and this ratio lets the vref
+and ground sides recover alike, so the window stays centred
+after a step (step_window). At least 0.67u to match MGND at its floor} -60 4450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 4370 0 0 {name=MGND l=0.13u w="'max(0.15u,units*0.059u)'" ng="'max(1,floor(units/8))'" m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 4340 500 4310 {lab=bot}
 C {lab_pin.sym} 500 4310 0 0 {name=l189 sig_type=std_logic lab=bot}
