@@ -9,7 +9,9 @@ OUT = os.environ.get("LAYOUT_OUT", "build/layout/level_detector.gds")
 PNG = os.environ.get("LAYOUT_PNG", "")
 
 # ----------------------------------------------------------------- sizes
-PAIR_HALF   = dict(w="4u", l="0.54u", ng=2)     # half of each input device
+PAIR_PIECE  = dict(w="2u", l="0.54u", ng=1)     # own device, two pieces a half
+PAIR_OTHER  = dict(w="4u", l="0.54u", ng=2)     # other side's device, one piece a half
+DUMMY       = dict(w="2u", l="0.54u", ng=1)
 TAIL_HALF   = dict(w="2u", l="0.13u", ng=1)
 CROSS_P     = dict(w="4u", l="0.25u", ng=2)
 CROSS_N     = dict(w="3u", l="0.4u", ng=2)
@@ -25,17 +27,20 @@ L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), via1=(19, 0), m2=(10
          tm1=(126, 0), nwell=(31, 0), psd=(14, 0), m3_pin=(30, 2), m3_text=(30, 25))
 
 # ----------------------------------------------------------------- grid
-DEVICE_GAP  = 0.8
-TRACK_PITCH = 0.6
-TRACK_WIDTH = 0.38
+DEVICE_GAP   = 0.8
+TRACK_PITCH  = 0.6
+TRACK_WIDTH  = 0.38
+LATCH_PITCH  = 1.0         # wider than the logic's, to cut coupling between the latch nodes
 COLUMN_PITCH = 0.6
-CHANNEL_GAP = 1.0          # row edge to the first track
-AXIS_GAP    = 6.0          # between the halves of a latch, for the crossovers
-TALLEST_P   = 6.0
-TALLEST_N   = 3.0
-LANDING_O   = 3.5          # capacitor landings and the sheet tie, from the axis
-LANDING_P   = 8.5
-LANDING_VSS = 6.0
+CHANNEL_GAP  = 1.0         # row edge to the first track
+AXIS_GAP     = 3.6         # between the halves of a latch, for the crossovers
+LANDING_O    = 2.1         # landing columns of the load nodes, from the axis
+LANDING_P    = 5.7         # TopMetal1 strips of the two landings keep their 1.64 um space
+LANDING_VSS  = 3.9
+LATCH_GAP    = 1.0         # between the facing crossover stubs of latches A and B
+BUS_PITCH    = 1.2
+SET_PITCH    = 1.0
+INPUT_OFFSET = 0.0
 
 
 def nm(value):
@@ -55,7 +60,8 @@ def start():
     top = target = layout.create_cell("level_detector")
     layers.clear()
     layers.update({name: layout.layer(*spec) for name, spec in L.items()})
-    layers.update({"m5_pin": layout.layer(67, 2), "m5_text": layout.layer(67, 25)})
+    layers.update({"m5_pin": layout.layer(67, 2), "m5_text": layout.layer(67, 25),
+                   "m4_pin": layout.layer(50, 2), "m4_text": layout.layer(50, 25)})
     variants.clear()
     pins.clear()
 
@@ -102,8 +108,12 @@ class Pin:
         self.net, self.x, self.y, self.channel = net, x, y, channel
 
 
-def mos(kind, x, row_y, size, drain, gate, source):
-    """One PCell in its row; returns the x after it. Terminals become pins on the channels."""
+def mos(kind, x, row_y, size, drain, gate, source, inner_gate=False, outer=()):
+    """One PCell in its row; returns the x after it. Terminals become pins on the channels.
+
+    Pins of the nets in outer go to the channel on the far side of the row, the others to
+    the middle channel; the gate head sits on the middle side when inner_gate is set.
+    """
     ng = int(size["ng"])
     w = float(size["w"][:-1])
     length = float(size["l"][:-1])
@@ -113,22 +123,30 @@ def mos(kind, x, row_y, size, drain, gate, source):
     strips = sorted({(round(s[0], 3), round(s[2], 3)) for s in strips})
     gates = sorted({(round(s[0], 3), round(s[2], 3)) for s in shapes_of(cell, "poly")})
     left = min(s[0] for s in shapes_of(cell, "activ"))
+    right = max(s[2] for s in shapes_of(cell, "activ"))
     origin_x = x - left
     origin_y = row_y if kind == "p" else row_y - finger
     place(cell, origin_x, origin_y)
     bottom, top_edge = origin_y, origin_y + finger
+    inner_channel, outer_channel = ("mid_p", "gate_p") if kind == "p" else ("mid_n", "gate_n")
+    inner_edge_up = kind == "n"
 
     # source and drain strips alternate, source first
+    sides = set()
     for index, (a, b) in enumerate(strips):
         cx = origin_x + (a + b) / 2
         net = source if index % 2 == 0 else drain
-        cy = bottom + 0.155 if kind == "p" else top_edge - 0.155
+        is_outer = net in outer
+        up = inner_edge_up != is_outer
+        sides.add(up)
+        cy = top_edge - 0.155 if up else bottom + 0.155
         via("via1", cx, cy)
-        pins.append(Pin(net, cx, cy, "mid_p" if kind == "p" else "mid_n"))
+        pins.append(Pin(net, cx, cy, outer_channel if is_outer else inner_channel))
 
     # gate heads beyond the active, fingers joined on Metal1
-    sign = 1 if kind == "p" else -1
-    edge = top_edge if kind == "p" else bottom
+    head_up = inner_edge_up == inner_gate
+    sign = 1 if head_up else -1
+    edge = top_edge if head_up else bottom
     centres = [origin_x + (a + b) / 2 for a, b in gates]
     head = edge + sign * 0.38
     for cx in centres:
@@ -136,30 +154,34 @@ def mos(kind, x, row_y, size, drain, gate, source):
         box("poly", cx - 0.15, edge + sign * 0.195, cx + 0.15, edge + sign * 0.555)
         box("cont", cx - 0.08, head - 0.08, cx + 0.08, head + 0.08)
         box("m1", cx - 0.13, head - 0.175, cx + 0.13, head + 0.175)
-    box("m1", centres[0] - 0.13, head - 0.175, centres[-1] + 0.13, head + 0.175)
-    middle = centres[len(centres) // 2]
-    via("via1", middle, head)
-    pins.append(Pin(gate, middle, head, "gate_p" if kind == "p" else "gate_n"))
-    right = max(s[2] for s in shapes_of(cell, "activ"))
+    # Strip pins on the head side run their Metal2 past the head, so its via goes
+    # beyond the active, clear of them.
+    if head_up in sides:
+        tap_x = origin_x + right + 0.45
+        box("m1", centres[0] - 0.13, head - 0.175, tap_x + 0.155, head + 0.175)
+    else:
+        tap_x = centres[len(centres) // 2]
+        box("m1", centres[0] - 0.13, head - 0.175, centres[-1] + 0.13, head + 0.175)
+    via("via1", tap_x, head)
+    gate_channel = inner_channel if inner_gate else outer_channel
+    pins.append(Pin(gate, tap_x, head, gate_channel))
     return x + (right - left) + DEVICE_GAP
 
 
-def tap(row_kind, x, row_y, net):
+def tap(row_kind, x, row_y, net, channel=None):
     """A well tie in the PMOS row, a substrate tie in the NMOS row."""
     if row_kind == "p":
         cell = pcell("ntap1", w="1u", l="1u")
         place(cell, x, row_y)
         cx, cy = x + 0.5, row_y + 0.5
-        channel = "mid_p"
         width = 1.0
     else:
         cell = pcell("ptap1", w="0.5u", l="0.5u")
         place(cell, x, row_y - 0.5)
         cx, cy = x + 0.25, row_y - 0.25
-        channel = "mid_n"
         width = 0.5
     via("via1", cx, cy)
-    pins.append(Pin(net, cx, cy, channel))
+    pins.append(Pin(net, cx, cy, channel or ("mid_p" if row_kind == "p" else "mid_n")))
     return x + width + DEVICE_GAP + 0.4
 
 
@@ -204,23 +226,42 @@ def half_latch(yp):
     """Right half of a latch, from the axis outward. Its mirror image is the left half.
 
     p and o are this side's nodes, px and ox the other side's, in and inx the two inputs.
+    The own input device is split around the other side's piece, so that with the mirror
+    image both devices share one centroid on the axis.
     """
     x = AXIS_GAP / 2
-    for size, d, g, s in [(logic_size("0.5u"), "sb", "o", "vdd"), (CROSS_P, "o", "ox", "p"),
-                          (PAIR_HALF, "p", "in", "tail"), (PAIR_HALF, "px", "inx", "tail"),
-                          (PAIR_HALF, "vdd", "vdd", "vdd"), (TAIL_HALF, "tail", "clkb", "vdd")]:
-        x = mos("p", x, yp, size, d, g, s)
-    x_p = tap("p", x, yp, "vdd")
+    for size, d, g, s, inner_gate, outer in [
+            (logic_size("1u"), "sb", "o", "vdd", True, {"vdd"}),
+            (CROSS_P, "o", "ox", "p", True, ()),
+            (PAIR_PIECE, "p", "in", "tail", False, {"tail"}),
+            (PAIR_OTHER, "px", "inx", "tail", False, {"tail"}),
+            (PAIR_PIECE, "p", "in", "tail", False, {"tail"}),
+            (DUMMY, "vdd", "vdd", "vdd", False, {"vdd"}),
+            (TAIL_HALF, "tail", "clkb", "vdd", False, {"tail", "vdd"})]:
+        x = mos("p", x, yp, size, d, g, s, inner_gate, outer)
+    x_p = tap("p", x, yp, "vdd", "gate_p")
     x = AXIS_GAP / 2
-    for size, d, g, s in [(logic_size("0.3u"), "sb", "o", "vss"), (CROSS_N, "o", "ox", "vss"),
+    for size, d, g, s in [(logic_size("0.6u"), "sb", "o", "vss"), (CROSS_N, "o", "ox", "vss"),
                           (RESET, "o", "clkb", "vss"), (RESET, "p", "clkb", "vss")]:
-        x = mos("n", x, 0.0, size, d, g, s)
-    x_n = tap("n", x, 0.0, "vss")
+        x = mos("n", x, 0.0, size, d, g, s, True, {"vss"})
+    x_n = tap("n", x, 0.0, "vss", "gate_n")
     return max(x_p, x_n)
 
 
+def set_reset(prow, nrow, flag, set_bar):
+    nand2(prow, nrow, f"q_{flag}", set_bar, f"qb_{flag}", "1u", "1u")
+    nand2(prow, nrow, f"qb_{flag}", "clrb", f"q_{flag}", "1u", "1u")
+    inverter(prow, nrow, flag, f"qb_{flag}", "1u", "2u")
+
+
 def logic_block(yp):
+    """Set-reset latches of the below flags on the left and of the above flags on the right,
+    under the latch halves that set them; clock, clear and agreement gates in the middle."""
     prow, nrow = Row("p", yp), Row("n", 0.0)
+    set_reset(prow, nrow, "da", "sb_below_a")
+    set_reset(prow, nrow, "db", "sb_below_b")
+    nand2(prow, nrow, "dnn", "q_da", "q_db", "1u", "1u")
+    inverter(prow, nrow, "dn", "dnn", "2u", "4u")
     nand2(prow, nrow, "gn", "clk", "cmp_en", "1u", "1u")
     inverter(prow, nrow, "gclk", "gn", "1u", "2u")
     inverter(prow, nrow, "clkb", "gclk", "3u", "6u")
@@ -228,14 +269,10 @@ def logic_block(yp):
     inverter(prow, nrow, "d2", "d1", "0.3u", "0.5u", "0.5u")
     inverter(prow, nrow, "d3", "d2", "0.3u", "0.5u", "0.5u")
     nand2(prow, nrow, "clrb", "gclk", "d3", "1u", "1u")
-    for flag, set_bar in [("ua", "sb_above_a"), ("da", "sb_below_a"), ("ub", "sb_above_b"), ("db", "sb_below_b")]:
-        nand2(prow, nrow, f"q_{flag}", set_bar, f"qb_{flag}", "0.5u", "0.5u")
-        nand2(prow, nrow, f"qb_{flag}", "clrb", f"q_{flag}", "0.5u", "0.5u")
-        inverter(prow, nrow, flag, f"qb_{flag}", "0.5u", "1u")
-    nand2(prow, nrow, "upn", "q_ua", "q_ub", "1u", "1u")
-    nand2(prow, nrow, "dnn", "q_da", "q_db", "1u", "1u")
     inverter(prow, nrow, "up", "upn", "2u", "4u")
-    inverter(prow, nrow, "dn", "dnn", "2u", "4u")
+    nand2(prow, nrow, "upn", "q_ua", "q_ub", "1u", "1u")
+    set_reset(prow, nrow, "ub", "sb_above_b")
+    set_reset(prow, nrow, "ua", "sb_above_a")
     prow.close()
     nrow.close()
     return max(prow.x, nrow.x)
@@ -275,9 +312,13 @@ def pack(spans):
 class Block:
     """One row pair with its own channels: placed twice, first to size the channels."""
 
-    def __init__(self, name, placer, fixed=None, axis=(), cross=(), exits=(), exit_side=1, lowest=-1e9):
+    def __init__(self, name, placer, fixed=None, axis=(), cross=(), exits=(), exit_side=1, lowest=-1e9,
+                 tallest=(6.0, 3.0), pitch=TRACK_PITCH, reserved=()):
         global target
         self.name = name
+        self.tallest_p, self.tallest_n = tallest
+        self.pitch = pitch
+        self.reserved = list(reserved)
         self.cell = layout.create_cell(name)
         self.fixed = dict(fixed or {})
         self.axis, self.cross, self.exits = set(axis), dict(cross), list(exits)
@@ -296,19 +337,20 @@ class Block:
 
         counts = {name: plan[name][2] for name in CHANNELS}
         self.bases = {"mid_n": CHANNEL_GAP + 0.5}
-        self.bases["mid_p"] = self.bases["mid_n"] + counts["mid_n"] * TRACK_PITCH + 1.0
-        self.yp = self.bases["mid_p"] + counts["mid_p"] * TRACK_PITCH + CHANNEL_GAP
-        self.bases["gate_p"] = self.yp + TALLEST_P + 0.5 + CHANNEL_GAP
-        self.bases["gate_n"] = -TALLEST_N - 0.5 - CHANNEL_GAP
-        self.top = self.bases["gate_p"] + counts["gate_p"] * TRACK_PITCH
-        self.bottom = self.bases["gate_n"] - counts["gate_n"] * TRACK_PITCH
+        self.bases["mid_p"] = self.bases["mid_n"] + counts["mid_n"] * pitch + 1.0
+        self.yp = self.bases["mid_p"] + counts["mid_p"] * pitch + CHANNEL_GAP
+        self.bases["gate_p"] = self.yp + self.tallest_p + 0.5 + CHANNEL_GAP
+        self.bases["gate_n"] = -self.tallest_n - 0.5 - CHANNEL_GAP
+        self.top = self.bases["gate_p"] + counts["gate_p"] * pitch
+        self.bottom = self.bases["gate_n"] - counts["gate_n"] * pitch
 
         target = self.cell
         pins.clear()
         placer(self.yp)
         self.plan_ = self.plan(lowest)
         self.tracks = self.draw()
-        box("nwell", 0.0 if self.axis else left_edge - 1.0, self.yp - 0.8, self.width + 0.2, self.yp + TALLEST_P + 0.8)
+        box("nwell", 0.0 if self.axis else left_edge - 1.0, self.yp - 0.8, self.width + 0.2,
+            self.yp + self.tallest_p + 0.8)
 
     def plan(self, lowest):
         nets = {}
@@ -318,7 +360,7 @@ class Block:
         wanted = {net: [p.x for p in pins if p.net == net] for net, used in nets.items()
                   if (len(used) > 1 or net in self.fixed) and net not in columns}
         taken = {round(x / COLUMN_PITCH) for x in columns.values()}
-        taken |= {round(x / COLUMN_PITCH) + d for x in columns.values() for d in (-1, 1)}
+        taken |= {round(x / COLUMN_PITCH) + d for x in list(columns.values()) + self.reserved for d in (-1, 0, 1)}
         columns.update(columns_for(wanted, taken, lowest))
         self.columns = columns
         plan = {}
@@ -348,7 +390,7 @@ class Block:
 
     def y(self, channel, net):
         spans, assigned, count = self.plan_[channel]
-        step = -TRACK_PITCH if channel == "gate_n" else TRACK_PITCH
+        step = -self.pitch if channel == "gate_n" else self.pitch
         return self.bases[channel] + step * assigned[net]
 
     def draw(self):
@@ -379,21 +421,22 @@ class Block:
 
 
 # ----------------------------------------------------------------- latches
-HALF_EXITS = ["in", "inx", "clkb", "sb", "vdd", "vss"]
+HALF_EXITS = ["sb", "clkb", "vdd", "vss", "in"]
 LOGIC_EXITS = ["clkb", "sb_below_a", "sb_above_a", "sb_below_b", "sb_above_b", "vdd", "vss"]
 CAP_LENGTH = {"p1_a": LOAD_BASE, "p2_a": LOAD_SKEW, "o1_a": LOAD_COUNTER, "o2_a": LOAD_BASE,
               "p1_b": LOAD_SKEW, "p2_b": LOAD_BASE, "o1_b": LOAD_BASE, "o2_b": LOAD_COUNTER}
+PORTS = ["inp", "inn", "clk", "cmp_en", "up", "dn", "ua", "da", "ub", "db", "vdd", "vss"]
 
 
-def crossover(y_self, y_other):
+def crossover(y_self, y_other, sign=1):
     """Join each half's own node to the other half's copy, Metal4 one way and Metal2 the other.
 
     Each node then gets a stub of the other metal as long as its crossing, so that both
-    carry the same wiring capacitance.
+    carry the same wiring capacitance. The stubs run up for sign 1 and down for -1.
     """
     run = 1.2 + abs(y_other - y_self)
-    for metal, sign in (("m4", 1), ("m2", -1)):
-        x = 0.5 * sign
+    for metal, side in (("m4", 1), ("m2", -1)):
+        x = 0.5 * side
         box(metal, -0.6, y_self - 0.1, 0.6, y_self + 0.1)
         box(metal, -x - 0.1, min(y_self, y_other) - 0.1, -x + 0.1, max(y_self, y_other) + 0.1)
     via("via3", 0.5, y_self)
@@ -401,126 +444,162 @@ def crossover(y_self, y_other):
     via("via2", -0.5, y_self)
     via("via2", 0.5, y_other)
     via("via2", 1.3, y_self)
-    box("m2", 1.2, y_self, 1.4, y_self + run)
+    box("m2", 1.2, y_self, 1.4, y_self + sign * run)
     via("via3", -1.3, y_self)
-    box("m4", -1.4, y_self, -1.2, y_self + run)
+    box("m4", -1.4, y_self, -1.2, y_self + sign * run)
+    return max(y_self, y_self + sign * run, y_other)
 
 
-def landing_levels(half):
-    y_landing = half.bottom - 2.3
-    cap_top = y_landing - 1.4
-    return y_landing, cap_top
+def landing_level(half):
+    """Bottom of both node landings, clear of the via on the higher of the two nodes' tracks."""
+    return max(half.tracks["p"]["mid_n"], half.tracks["o"]["mid_n"]) + 0.5
 
 
-def half_extensions(half):
-    """Metal4 from the load nodes down to their landings, and from vss down to the sheet."""
+def half_landings(half):
+    """Metal5 landings with their TopMetal1 vias on the load nodes' columns, and the vss tie."""
     global target
     target = half.cell
-    y_landing, cap_top = landing_levels(half)
-    for net, x in (("p", LANDING_P), ("o", LANDING_O)):
-        low = min(half.tracks[net].values())
-        box("m4", x - 0.1, y_landing + 0.1, x + 0.1, low + 0.145)
-        box("via4", x - 0.095, y_landing + 0.205, x + 0.095, y_landing + 0.395)
+    y_landing = landing_level(half)
+    for x in (LANDING_P, LANDING_O):
         box("m4", x - 0.2, y_landing + 0.1, x + 0.2, y_landing + 0.5)
+        box("via4", x - 0.095, y_landing + 0.205, x + 0.095, y_landing + 0.395)
         box("m5", x - 0.5, y_landing, x + 0.5, y_landing + 1.6)
         box("topvia1", x - 0.21, y_landing + 0.89, x + 0.21, y_landing + 1.31)
-    low = min(half.tracks["vss"].values())
-    box("m4", LANDING_VSS - 0.1, cap_top + 0.6 - 0.5, LANDING_VSS + 0.1, low + 0.145)
-    via("via4", LANDING_VSS, cap_top + 0.6 - 0.3)
+    y_vss = half.tracks["vss"]["gate_n"]
+    box("m4", LANDING_VSS - 0.1, y_vss - 0.145, LANDING_VSS + 0.1, y_vss + 0.8)
+    via("via4", LANDING_VSS, y_vss + 0.5)
 
 
-def latch_cell(name, half):
+def latch_cell(name, half, nets):
+    """Two mirrored halves, their crossovers and the four load capacitors below the rows.
+
+    nets maps (side, node) to the net name, side -1 for the left half.
+    """
     global target
     cell = layout.create_cell(name)
     cell.insert(pya.CellInstArray(half.cell.cell_index(), pya.Trans()))
     cell.insert(pya.CellInstArray(half.cell.cell_index(), pya.Trans(pya.Trans.M90, 0, 0)))
     target = cell
+    reach = crossover(half.tracks["in"]["gate_p"], half.tracks["inx"]["gate_p"])
     crossover(half.tracks["p"]["mid_p"], half.tracks["px"]["mid_p"])
-    crossover(half.tracks["o"]["gate_p"], half.tracks["ox"]["gate_p"])
-    return cell
+    crossover(half.tracks["o"]["mid_n"], half.tracks["ox"]["mid_n"], -1)
 
-
-def load_capacitors(half, axis_x, nets):
-    """The four capacitors of one latch under its halves, on one Metal5 sheet (vss)."""
-    y_landing, cap_top = landing_levels(half)
+    # capacitors under the landings, tops on a line, bottom plates on one vss sheet
+    y_landing = landing_level(half)
+    cap_top = y_landing - 1.4
     longest = max(CAP_LENGTH[net] for net in nets.values())
     for (side, node), net in nets.items():
-        x = axis_x + side * (LANDING_P if node == "p" else LANDING_O)
+        x = side * (LANDING_P if node == "p" else LANDING_O)
         length = CAP_LENGTH[net]
         place(pcell("cmim", w=f"{LOAD_WIDTH}u", l=f"{length}u"), x - LOAD_WIDTH / 2, cap_top - length)
         box("tm1", x - 0.82, cap_top - length - 0.06, x + 0.82, y_landing + 1.9)
-    reach = max(LANDING_O, LANDING_P) + LOAD_WIDTH / 2 + 0.6
-    box("m5", axis_x - reach, cap_top - longest - 0.6, axis_x + reach, cap_top + 0.6)
+    edge = max(LANDING_O, LANDING_P, LANDING_VSS) + LOAD_WIDTH / 2 + 0.6
+    sheet_bottom = min(cap_top - longest - 0.6, half.tracks["vss"]["gate_n"] - 0.3)
+    box("m5", -edge, sheet_bottom, edge, cap_top + 0.6)
+    return cell, reach, sheet_bottom
+
+
+def bus(net, points, y_bus, labelled=False):
+    """Metal4 drops from each point to a Metal5 bus."""
+    for x, y in points:
+        via("via3", x, y)
+        box("m4", x - 0.1, min(y, y_bus) - 0.145, x + 0.1, max(y, y_bus) + 0.145)
+        via("via4", x, y_bus)
+    xs = [x for x, _ in points]
+    box("m5", min(xs) - 0.3, y_bus - 0.25, max(xs) + 0.3, y_bus + 0.25)
+    if labelled:
+        pin_label("m5", net, xs[0], y_bus)
+
+
+def pin_label(metal, net, x, y):
+    box(metal + "_pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top.shapes(layers[metal + "_text"]).insert(pya.Text(net, pya.Trans(pya.Point(nm(x), nm(y)))))
 
 
 # ----------------------------------------------------------------- top
 def build():
+    """Latch B upright, the logic above it and latch A mirrored above the logic."""
     global target
     start()
     half = Block("latch_half", half_latch, fixed={"p": LANDING_P, "o": LANDING_O, "vss": LANDING_VSS},
-                 axis=("tail", "clkb", "vdd", "vss"), cross={"p": "mid_p", "px": "mid_p", "o": "gate_p", "ox": "gate_p"},
-                 exits=HALF_EXITS, exit_side=1, lowest=3.5)
-    half_extensions(half)
-    latch = latch_cell("latch", half)
-    logic = Block("logic", logic_block, exits=LOGIC_EXITS, exit_side=-1)
+                 axis=("tail", "clkb", "vdd", "vss"),
+                 cross={"p": "mid_p", "px": "mid_p", "o": "mid_n", "ox": "mid_n", "in": "gate_p", "inx": "gate_p"},
+                 exits=HALF_EXITS, exit_side=1, lowest=2.4, tallest=(2.0, 1.5), pitch=LATCH_PITCH)
+    half_landings(half)
+    sides = {"a": {(-1, "p"): "p1_a", (-1, "o"): "o1_a", (1, "p"): "p2_a", (1, "o"): "o2_a"},
+             "b": {(-1, "p"): "p1_b", (-1, "o"): "o1_b", (1, "p"): "p2_b", (1, "o"): "o2_b"}}
+    latch_a, reach, _ = latch_cell("latch_a", half, sides["a"])
+    latch_b, _, _ = latch_cell("latch_b", half, sides["b"])
 
-    # latch A, the logic and latch B (its mirror image) side by side
-    reach = half.width + 1.0 + COLUMN_PITCH * len(HALF_EXITS) + 1.0
-    axis_a = 0.0
-    logic_x = reach + 1.5 + COLUMN_PITCH * len(LOGIC_EXITS) + 1.0
-    axis_b = logic_x + logic.width + 2.0 + reach
+    # Latch B takes its set input one column inside the exits, so that the set inputs of
+    # both latches reach the logic on columns of their own.
+    exit_x = half.exit_x
+    outer_sb = exit_x["sb"] - 2 * COLUMN_PITCH
+    drops = {"sb_below_a": ("a", -1, "sb", -exit_x["sb"]), "sb_below_b": ("b", -1, "sb", -outer_sb),
+             "sb_above_a": ("a", 1, "sb", exit_x["sb"]), "sb_above_b": ("b", 1, "sb", outer_sb)}
+    for net in ("clkb", "vdd", "vss"):
+        drops[net] = ("ab", 1, net, exit_x[net])
+
+    # logic centred on the axis, trial placement first for its width
+    target = scratch = layout.create_cell("logic_trial")
+    logic_width = logic_block(20.0)
+    layout.delete_cell(scratch.cell_index())
+    pins.clear()
+    logic_x = -logic_width / 2
+    logic = Block("logic", logic_block, fixed={net: x - logic_x for net, (_, _, _, x) in drops.items()},
+                  reserved=[side * (exit_x["in"] + INPUT_OFFSET) - logic_x for side in (-1, 1)])
+
+    # latch B, the logic and latch A from the bottom up
+    logic_y = reach + LATCH_GAP - logic.bottom
+    y_a = logic_y + logic.top + LATCH_GAP + reach
     target = top
-    top.insert(pya.CellInstArray(latch.cell_index(), pya.Trans(pya.Point(nm(axis_a), 0))))
-    top.insert(pya.CellInstArray(logic.cell.cell_index(), pya.Trans(pya.Point(nm(logic_x), 0))))
-    top.insert(pya.CellInstArray(latch.cell_index(), pya.Trans(pya.Point(nm(axis_b), 0))))
+    top.insert(pya.CellInstArray(latch_b.cell_index(), pya.Trans()))
+    top.insert(pya.CellInstArray(logic.cell.cell_index(), pya.Trans(pya.Point(nm(logic_x), nm(logic_y)))))
+    top.insert(pya.CellInstArray(latch_a.cell_index(), pya.Trans(pya.Trans.M0, 0, nm(y_a))))
 
-    # node names of each half: (latch axis, side) -> own side's nets
-    sides = {(axis_a, -1): dict(p="p1_a", o="o1_a", in_="inp", inx="inn", sb="sb_below_a"),
-             (axis_a, 1): dict(p="p2_a", o="o2_a", in_="inn", inx="inp", sb="sb_above_a"),
-             (axis_b, -1): dict(p="p2_b", o="o2_b", in_="inn", inx="inp", sb="sb_above_b"),
-             (axis_b, 1): dict(p="p1_b", o="o1_b", in_="inp", inx="inn", sb="sb_below_b")}
-    for axis in (axis_a, axis_b):
-        load_capacitors(half, axis, {(side, node): sides[(axis, side)][node] for side in (-1, 1) for node in ("p", "o")})
-
-    # buses on Metal5 above every block, one per net that leaves a block
-    terminals = {}
-    for (axis, side), names in sides.items():
-        for net in HALF_EXITS:
-            x, y = half.terminal(net)
-            name = names.get("in_" if net == "in" else net, net)
-            terminals.setdefault(name, []).append((axis + side * x, y))
-    for net in LOGIC_EXITS:
-        x, y = logic.terminal(net)
-        terminals.setdefault(net, []).append((logic_x + x, y))
-    bus_y = max(half.top, logic.top) + 2.0
-    for index, (net, points) in enumerate(sorted(terminals.items())):
-        y_bus = bus_y + 1.2 * index
-        for x, y in points:
+    def terminal(latch, side, net, x, drop=True):
+        """y of a latch half's exit track, extended on Metal3 to x, with a via onto it there."""
+        x_end, y = half.terminal(net)
+        x_end *= side
+        y = (y_a - y) if latch == "a" else y
+        if abs(x) > abs(x_end) + 0.01:
+            box("m3", min(x_end, x) - 0.2, y - TRACK_WIDTH / 2, max(x_end, x) + 0.2, y + TRACK_WIDTH / 2)
+        if drop:
             via("via3", x, y)
-            box("m4", x - 0.1, y - 0.145, x + 0.1, y_bus + 0.145)
-            via("via4", x, y_bus)
-        xs = [x for x, _ in points]
-        box("m5", min(xs) - 0.3, y_bus - 0.25, max(xs) + 0.3, y_bus + 0.25)
-        if net in PORTS:
-            box("m5_pin", xs[0] - 0.1, y_bus - 0.1, xs[0] + 0.1, y_bus + 0.1)
-            top.shapes(layers["m5_text"]).insert(pya.Text(net, pya.Trans(pya.Point(nm(xs[0]), nm(y_bus)))))
+        return y
+
+    # Inputs: the left halves take inp and the right halves inn in both latches. Each input
+    # leaves on the first exit column and crosses the logic on Metal5, so that the top plates
+    # see as little of the supplies and the logic as possible.
+    for side, net in ((-1, "inp"), (1, "inn")):
+        x_end = side * exit_x["in"]
+        x = side * (exit_x["in"] + INPUT_OFFSET)
+        ends = []
+        for latch in ("b", "a"):
+            y = terminal(latch, side, "in", x_end, drop=False)
+            via("via3", x, y)
+            step = 0.6 if latch == "b" else -0.6
+            box("m4", x - 0.2, min(y, y + step) - 0.145, x + 0.2, max(y, y + step) + 0.145)
+            via("via4", x, y + step)
+            ends.append(y + step)
+        box("m5", x - 0.25, ends[0] - 0.25, x + 0.25, ends[1] + 0.25)
+        pin_label("m5", net, x, (ends[0] + ends[1]) / 2)
+
+    # set inputs, latch clock and supplies on Metal4 drops into the logic's columns
+    for net, (latches, side, exit_net, x) in drops.items():
+        ys = [logic_y + y for y in logic.tracks[net].values()]
+        for latch in latches:
+            y = terminal(latch, side, exit_net, x)
+            end = min(ys) if y < min(ys) else max(ys)
+            box("m4", x - 0.1, min(y, end) - 0.145, x + 0.1, max(y, end) + 0.145)
 
     # logic ports on their tracks
     for net in PORTS:
-        if net in terminals:
-            continue
-        channel = Block.exit_channel(logic.channels_of[net])
-        left, right = logic.plan_[channel][0][net]
-        label(net, logic_x + (left + right) / 2, logic.y(channel, net))
-    return axis_b + reach
-
-
-PORTS = ["inp", "inn", "clk", "cmp_en", "up", "dn", "ua", "da", "ub", "db", "vdd", "vss"]
-
-
-def label(net, x, y):
-    box("m3_pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.shapes(layers["m3_text"]).insert(pya.Text(net, pya.Trans(pya.Point(nm(x), nm(y)))))
+        if net in logic.channels_of:
+            channel = Block.exit_channel(logic.channels_of[net])
+            left, right = logic.plan_[channel][0][net]
+            pin_label("m3", net, logic_x + (left + right) / 2, logic_y + logic.y(channel, net))
+    return logic_width
 
 
 width = build()
