@@ -40,7 +40,6 @@ LANDING_VSS  = 3.9
 LATCH_GAP    = 1.0         # between the facing crossover stubs of latches A and B
 BUS_PITCH    = 1.2
 SET_PITCH    = 1.0
-INPUT_OFFSET = 0.0
 
 
 def nm(value):
@@ -531,12 +530,12 @@ def build():
     latch_a, reach, _ = latch_cell("latch_a", half, sides["a"])
     latch_b, _, _ = latch_cell("latch_b", half, sides["b"])
 
-    # Latch B takes its set input one column inside the exits, so that the set inputs of
+    # Latch B takes its set input two columns inside the exits, so that the set inputs of
     # both latches reach the logic on columns of their own.
     exit_x = half.exit_x
-    outer_sb = exit_x["sb"] - 2 * COLUMN_PITCH
-    drops = {"sb_below_a": ("a", -1, "sb", -exit_x["sb"]), "sb_below_b": ("b", -1, "sb", -outer_sb),
-             "sb_above_a": ("a", 1, "sb", exit_x["sb"]), "sb_above_b": ("b", 1, "sb", outer_sb)}
+    inner_sb = exit_x["sb"] - 2 * COLUMN_PITCH
+    drops = {"sb_below_a": ("a", -1, "sb", -exit_x["sb"]), "sb_below_b": ("b", -1, "sb", -inner_sb),
+             "sb_above_a": ("a", 1, "sb", exit_x["sb"]), "sb_above_b": ("b", 1, "sb", inner_sb)}
     for net in ("clkb", "vdd", "vss"):
         drops[net] = ("ab", 1, net, exit_x[net])
 
@@ -547,7 +546,7 @@ def build():
     pins.clear()
     logic_x = -logic_width / 2
     logic = Block("logic", logic_block, fixed={net: x - logic_x for net, (_, _, _, x) in drops.items()},
-                  reserved=[side * (exit_x["in"] + INPUT_OFFSET) - logic_x for side in (-1, 1)])
+                  reserved=[side * exit_x["in"] - logic_x for side in (-1, 1)])
 
     # latch B, the logic and latch A from the bottom up
     logic_y = reach + LATCH_GAP - logic.bottom
@@ -557,27 +556,21 @@ def build():
     top.insert(pya.CellInstArray(logic.cell.cell_index(), pya.Trans(pya.Point(nm(logic_x), nm(logic_y)))))
     top.insert(pya.CellInstArray(latch_a.cell_index(), pya.Trans(pya.Trans.M0, 0, nm(y_a))))
 
-    def terminal(latch, side, net, x, drop=True):
-        """y of a latch half's exit track, extended on Metal3 to x, with a via onto it there."""
-        x_end, y = half.terminal(net)
-        x_end *= side
+    def terminal(latch, side, net, x):
+        """y of a latch half's exit track, with a via onto it at x."""
+        _, y = half.terminal(net)
         y = (y_a - y) if latch == "a" else y
-        if abs(x) > abs(x_end) + 0.01:
-            box("m3", min(x_end, x) - 0.2, y - TRACK_WIDTH / 2, max(x_end, x) + 0.2, y + TRACK_WIDTH / 2)
-        if drop:
-            via("via3", x, y)
+        via("via3", x, y)
         return y
 
     # Inputs: the left halves take inp and the right halves inn in both latches. Each input
-    # leaves on the first exit column and crosses the logic on Metal5, so that the top plates
-    # see as little of the supplies and the logic as possible.
+    # leaves on the outermost exit column, away from the set inputs, and crosses the logic on
+    # Metal5, so that the top plates see as little of the logic as possible.
     for side, net in ((-1, "inp"), (1, "inn")):
-        x_end = side * exit_x["in"]
-        x = side * (exit_x["in"] + INPUT_OFFSET)
+        x = side * exit_x["in"]
         ends = []
         for latch in ("b", "a"):
-            y = terminal(latch, side, "in", x_end, drop=False)
-            via("via3", x, y)
+            y = terminal(latch, side, "in", x)
             step = 0.6 if latch == "b" else -0.6
             box("m4", x - 0.2, min(y, y + step) - 0.145, x + 0.2, max(y, y + step) + 0.145)
             via("via4", x, y + step)
@@ -614,5 +607,5 @@ if PNG:
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(PNG, 1600, 700)
+    view.save_image(PNG, 900, 900)
     print(f"picture written to {PNG}")
