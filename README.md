@@ -54,10 +54,12 @@ The IP has the ports below.
 ## 3 Results
 
 The figures below come from transistor-level runs of the schematics. The level
-detector is drawn and passes DRC and LVS, but its extracted netlist is not yet
-used in the converter's benches (section 7 of the design notes), so no figure
-of the converter comes from an extracted layout. The real-number model, the
-logic bench and the logic flow are not built yet. Each row names its run:
+detector is drawn and passes DRC and LVS, and its extracted netlist decides at
+every corner when run alone, but it is not yet used in the converter's benches,
+because its input wiring would take the DAC reach at slow under 0.87 V and its
+decisions at slow come within 0.13 ns of the 4.0 ns row (design notes, section
+8). No figure of the converter comes from an extracted layout. The real-number
+model, the logic bench and the logic flow are not built yet. Each row names its run:
 "sign-off" is the full `signoff run signoff/sicora.toml` of this landing, and
 "sim" a `signoff sim signoff/sicora.toml BENCH --corner C` run of one bench.
 signoff/pending lists every open item.
@@ -68,9 +70,9 @@ signoff/pending lists every open item.
 | largest error after the two-point fit | 0.66 LSB at tt, 0.48 LSB at slow, 0.77 LSB at fast | 1.25 LSB at tt, 1.5 LSB at every corner | convert at each corner, sign-off |
 | DAC reach | 0.880 V at tt, 0.876 V at slow, 0.881 V at fast | at least 0.87 V | convert at each corner, sign-off |
 | valid strobes in the start-up frames | 0 at every corner | 0 | convert at each corner, sign-off |
-| window width, no mismatch | 3.59 mV at tt, 3.59 mV at slow, 3.98 mV at fast | 2.6 to 4.6 mV | window at each corner, sign-off |
+| window width, no mismatch | 3.99 mV at tt, 3.59 mV at slow, 4.38 mV at fast | 2.6 to 4.6 mV | window at each corner, sim with no mismatch, after the larger flag gates |
 | window width with mismatch inside -1.75 to 8.75 mV | 45 of 50 at -20 C, 42 of 50 at 85 C (unmet) | 46 of 50, slow | window, 50 samples each, sign-off |
-| slowest decision, 1.75 mV beyond a threshold | 2.34 ns at -20 C, 2.23 ns at 85 C | 4.0 ns, slow | decision, slow, sign-off |
+| slowest decision, 1.75 mV beyond a threshold | 2.27 ns at -20 C, 2.16 ns at 85 C | 4.0 ns, slow | decision, slow, sim after the larger flag gates |
 | SFDR, 1.7 Vpp at 1.015625 MHz | 73.96 dB | at least 66 dB, slow, 85 C | sfdr, slow, 85 C, sign-off |
 | boost rail above 1.7 vdd after the first edge | 159 ns at tt, 213 ns at slow, 154 ns at fast | 400 ns | startup at each corner, sim (in the sign-off run it timed out, see section 5) |
 | worst LV device voltage, full-scale step | 1.636 V (Vgs, Vgd and Vds only) | 1.65 V, fast | stress, fast, sign-off |
@@ -79,7 +81,7 @@ signoff/pending lists every open item.
 | decision to bottom plate | 0.69 ns (unmet) | 0.5 ns, slow | dac_settle, slow, sign-off |
 | late decisions counted but not followed by the plate | 0 | 0, slow | capture, slow, sign-off |
 | stale decision cleared before the next enable | 397 ps at slow, 356 ps at fast | at least 0 ps, slow and fast | enable_order, sign-off |
-| detector alone, window (extracted layout) | 2.96 mV | 2.6 to 4.6 mV, tt | signoff run signoff/level_detector.toml, extracted |
+| detector alone, window (extracted layout) | 2.76 mV | 2.6 to 4.6 mV, tt | signoff run signoff/level_detector.toml, extracted |
 
 The twelve test inputs convert as below at tt (convert, tt, schematic, run of
 benches/convert.py at tt). One input LSB is 1.8 V / 512 times the DAC
@@ -109,6 +111,8 @@ each block's supply in a copy of the top level): control logic 68.4 uW, boost
 pump 113.7 uW, DAC drivers 39.1 uW, level detector 37.1 uW, step enables
 25.7 uW, clock buffers 21.2 uW, output and interface buffers 4.2 uW, sampling
 switches 7.8 uW, reference 13.2 uW, and -2.8 uW into the common-mode source.
+The power bench ran before the detector's set-reset latches and flag gates were
+enlarged, and has not been rerun since.
 
 The window with mismatch (row window_yield) is not met. In the sign-off run 45
 of 50 samples at -20 C and 42 of 50 at 85 C lay inside -1.75 to 8.75 mV,
@@ -118,7 +122,9 @@ mismatch), so each latch's offset sigma is about 2.1 and 2.5 mV. The
 detector-alone offset deck (scripts/detector_offset.py, 30 samples) gave 1.94
 and 1.69 mV at -20 C and 2.30 and 2.22 mV at 85 C for latches A and B. Every
 sample's thresholds were found; the coarse ramp is extended where a threshold
-lies beyond it.
+lies beyond it. Half the tail current and cross pairs of twice the area were
+tried in the same deck and not taken (design notes, section 5), and the window
+bench with mismatch has not been rerun since the flag gates were enlarged.
 
 The corner crossings of the specification's ranges are listed in
 doc/crossings.rst, run by `make crossings` outside CI.

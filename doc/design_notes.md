@@ -192,6 +192,23 @@ NMOS gave 1.54 and 1.14 mV at 85 C, more than the pair. It is now 3u/0.4u
 1.2996 um2, under the kit's 1.30 um2 (MIM.f). The load capacitors are 1.145 um
 wide at least.
 
+**Offset of the cross pairs still above the budget.** Mismatch on one device
+group at a time (detector alone, slow, 85 C, 16 samples) gave 1.42 and 1.47 mV
+for the input pairs of latches A and B, 0.94 and 0.84 mV for the cross PMOS,
+0.90 and 0.66 mV for the cross NMOS and 0.36 and 0.35 mV for the load
+capacitors, with 2.02 and 2.34 mV for all devices together. Two changes were
+tried on the same seeds, neither is in the drawing:
+
+| Change | Detector alone, slow | Reason it is not taken |
+|---|---|---|
+| tail 4u to 2u, so the pair integrates at half the current with more gain | 30 samples: offset 1.86/1.60 mV at -20 C and 2.16/1.96 mV at 85 C, 28 of 30 and 26 of 29 widths inside -1.75 to 8.75 mV (27 and 25 of 30 before) | the nominal window at slow, -20 C fell from 3.59 to 2.79 mV (window bench, schematic), and on the extracted layout the slower decisions read late at -20 C and widened it to 6.0 mV |
+| cross PMOS 8u/0.25u and cross NMOS 6u/0.4u, twice the area | 16 samples at 85 C: offset 1.78/2.24 mV, with the tail change as well 1.65/2.11 mV | no clear gain at 16 samples, and both pairs add capacitance to the output nodes |
+
+Recentring was worked out as well. Against a width sigma of 3.48 mV at 85 C,
+moving the mean from 4.26 to 3.5 mV raises the share inside the range from
+about 86 to 87%, half a sample in fifty, while the smaller skew would take the
+extracted window under 2.6 mV. The spread, not the centre, sets the yield.
+
 ## 6 Boost pump and sampling switches
 
 **Pump too slow, with high ripple.** The first pump settled in 382 ns with
@@ -290,11 +307,73 @@ thresholds by more than 10 mV, because the window itself comes from about
 mirror-image halves whose crossings are compensated layer by layer, which
 matches the two sides within 0.04 fF.
 
-**Extracted latch too slow at slow.** The wiring still puts 14.6 fF on each
-integration node and 17.4 fF on each output node against about 2 fF of load
-capacitor. On the extracted netlist latch B never decides below at slow,
--20 C, and both thresholds move by -5.8 mV at tt. The layout is not yet used in
-the converter's benches. A compact latch with short local wiring is needed.
+**Extracted latch too slow at slow.** The first drawing put 14.6 fF of wiring
+on each integration node and 17.4 fF on each output node against about 2 fF of
+load capacitor, and its Metal5 buses ran the whole width of the cell. On its
+extracted netlist latch B never decided below at slow, -20 C, and both
+thresholds moved by -5.8 mV at tt. The inputs also carried 46 and 53 fF, 20 fF
+of it from inn to clkb and only 7 fF from inp, so the clock kicked the two top
+plates unequally. The detector is now drawn as latch B, the logic and latch A
+stacked, the latches mirror images about the logic, each input device split
+into two pieces around the other side's piece so that both devices share one
+centroid on the axis, and the load capacitors under their own nodes. The nodes
+now carry 10.8 to 11.0 fF (integration) and 13.4 to 13.7 fF (output), and the
+two inputs 20.4 and 21.7 fF (extraction of the current drawing). The
+integration node and its partner still run side by side along the split input
+devices, which is most of what remains.
+
+**Flags late on the extracted detector at slow, -20 C.** With the logic as one
+row to the right of the latches, the set inputs ran up to 75 um and carried 30
+to 40 fF. The 0.3u set-input inverter took 1.2 ns to pull a set input down
+after its output node had decided, so at -25 mV the below flag of latch B
+rose after the read at the half cycle and its threshold lay beyond the ramp
+(ramp deck on the extracted netlist). The logic now lies between the latches
+with the set-reset latches of the below flags under the left halves and those
+of the above flags under the right halves, every set input reaches the logic
+on a column of its own, and the set-input inverters (0.6u/1u), set-reset
+latches (1u) and flag inverters (1u/2u) are larger. The set inputs now carry
+10.7 to 16.4 fF and every threshold is found at every corner.
+
+**Two set inputs shorted.** The set inputs of latches A and B left on the same
+column and their drops overlapped between the Metal5 lines that they used, so
+LVS found sb_below_a joined to sb_below_b. Latch B's set input now leaves two
+columns inside the exits.
+
+**Inputs coupled to the set inputs.** With the input drop beside the set-input
+drops each top plate took 3.7 fF from a set input, enough to move a 2.6 pF
+plate by 1.4 mV when a decision lands. The input now leaves on the outermost
+exit column, next to vss, and crosses the logic on Metal5.
+
+**Metal4 notch at the capacitor landings.** The Metal4 landing pad sat 0.155 um
+above the via pad on the node track, a notch under the 0.21 um of M4.b. The
+landing is 0.3 um higher.
+
+**Window moved by the exit routing.** Two arrangements of the exits, with the
+same node capacitances within 0.15 fF, gave windows of 2.2 to 2.5 mV and of 2.8
+to 3.7 mV at the four corners (ramp deck, extracted, 0.25 mV steps). The cause
+is not found, and the second arrangement is drawn. The flag path is the first
+suspect, because the larger flag gates also widened the schematic window at tt
+and fast (window bench, 3.59 to 3.99 mV and 3.98 to 4.38 mV).
+
+**Input wiring too large for the layout key.** The drawn inputs carry 20.4 and
+21.7 fF, 4.1 fF of it from one input to the other, which counts twice for a
+differential step, so the top plates see about 25 fF more than the schematic.
+The DAC reach at slow is 0.876 V on the schematic with 105 fF of top-plate
+parasitic on a 2.562 pF array, so the drawn detector would take it to about
+0.868 V, under the 0.87 V row. The layout key is therefore not set in
+signoff/sicora.toml. The input tracks run the length of both halves in the
+gate channel beside the tail, clock and supply tracks, and shortening them is
+the next step.
+
+**Decision slower on the extracted detector.** With the layout key set for one
+run only, the decision bench at slow gave 3.87 ns at -20 C and 3.58 ns at 85 C
+for 1.75 mV beyond a threshold, against 4.0 ns and against 2.27 and 2.16 ns on
+the schematic (`signoff sim signoff/sicora.toml decision --corner slow`, run
+folders build/signoff/dec_ext and build/signoff/dec_sch). Its threshold search put the
+window at 3.19 and 2.79 mV. The output nodes' wiring slows the regeneration
+and the wired set inputs and flags add about 1 ns, so the margin of the
+decision row must be recovered together with the input wiring before the key
+is set.
 
 ## 9 Step enables
 
