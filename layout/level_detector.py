@@ -37,9 +37,7 @@ AXIS_GAP     = 3.6         # between the halves of a latch, for the crossovers
 LANDING_O    = 2.1         # landing columns of the load nodes, from the axis
 LANDING_P    = 5.7         # TopMetal1 strips of the two landings keep their 1.64 um space
 LANDING_VSS  = 3.9
-LATCH_GAP    = 1.0         # between the facing crossover stubs of latches A and B
-BUS_PITCH    = 1.2
-SET_PITCH    = 1.0
+LATCH_GAP    = 1.0         # between a latch's crossover stubs and the logic
 
 
 def nm(value):
@@ -59,8 +57,7 @@ def start():
     top = target = layout.create_cell("level_detector")
     layers.clear()
     layers.update({name: layout.layer(*spec) for name, spec in L.items()})
-    layers.update({"m5_pin": layout.layer(67, 2), "m5_text": layout.layer(67, 25),
-                   "m4_pin": layout.layer(50, 2), "m4_text": layout.layer(50, 25)})
+    layers.update({"m5_pin": layout.layer(67, 2), "m5_text": layout.layer(67, 25)})
     variants.clear()
     pins.clear()
 
@@ -421,7 +418,6 @@ class Block:
 
 # ----------------------------------------------------------------- latches
 HALF_EXITS = ["sb", "clkb", "vdd", "vss", "in"]
-LOGIC_EXITS = ["clkb", "sb_below_a", "sb_above_a", "sb_below_b", "sb_above_b", "vdd", "vss"]
 CAP_LENGTH = {"p1_a": LOAD_BASE, "p2_a": LOAD_SKEW, "o1_a": LOAD_COUNTER, "o2_a": LOAD_BASE,
               "p1_b": LOAD_SKEW, "p2_b": LOAD_BASE, "o1_b": LOAD_BASE, "o2_b": LOAD_COUNTER}
 PORTS = ["inp", "inn", "clk", "cmp_en", "up", "dn", "ua", "da", "ub", "db", "vdd", "vss"]
@@ -495,19 +491,7 @@ def latch_cell(name, half, nets):
     edge = max(LANDING_O, LANDING_P, LANDING_VSS) + LOAD_WIDTH / 2 + 0.6
     sheet_bottom = min(cap_top - longest - 0.6, half.tracks["vss"]["gate_n"] - 0.3)
     box("m5", -edge, sheet_bottom, edge, cap_top + 0.6)
-    return cell, reach, sheet_bottom
-
-
-def bus(net, points, y_bus, labelled=False):
-    """Metal4 drops from each point to a Metal5 bus."""
-    for x, y in points:
-        via("via3", x, y)
-        box("m4", x - 0.1, min(y, y_bus) - 0.145, x + 0.1, max(y, y_bus) + 0.145)
-        via("via4", x, y_bus)
-    xs = [x for x, _ in points]
-    box("m5", min(xs) - 0.3, y_bus - 0.25, max(xs) + 0.3, y_bus + 0.25)
-    if labelled:
-        pin_label("m5", net, xs[0], y_bus)
+    return cell, reach
 
 
 def pin_label(metal, net, x, y):
@@ -527,8 +511,8 @@ def build():
     half_landings(half)
     sides = {"a": {(-1, "p"): "p1_a", (-1, "o"): "o1_a", (1, "p"): "p2_a", (1, "o"): "o2_a"},
              "b": {(-1, "p"): "p1_b", (-1, "o"): "o1_b", (1, "p"): "p2_b", (1, "o"): "o2_b"}}
-    latch_a, reach, _ = latch_cell("latch_a", half, sides["a"])
-    latch_b, _, _ = latch_cell("latch_b", half, sides["b"])
+    latch_a, reach = latch_cell("latch_a", half, sides["a"])
+    latch_b, _ = latch_cell("latch_b", half, sides["b"])
 
     # Latch B takes its set input two columns inside the exits, so that the set inputs of
     # both latches reach the logic on columns of their own.
