@@ -317,10 +317,12 @@ plates unequally. The detector is now drawn as latch B, the logic and latch A
 stacked, the latches mirror images about the logic, each input device split
 into two pieces around the other side's piece so that both devices share one
 centroid on the axis, and the load capacitors under their own nodes. The nodes
-now carry 10.8 to 11.0 fF (integration) and 13.4 to 13.7 fF (output), and the
+now carry 10.8 to 11.0 fF (integration) and 13.5 to 13.7 fF (output), and the
 two inputs 20.4 and 21.7 fF (extraction of the current drawing). The
 integration node and its partner still run side by side along the split input
-devices, which is most of what remains.
+devices, which is most of what remains. The left nodes carry 0.15 to 0.2 fF
+more than the right ones, which fits the common shift of both thresholds by
+about -0.5 mV in the ramp deck. Its cause is not yet traced.
 
 **Flags late on the extracted detector at slow, -20 C.** With the logic as one
 row to the right of the latches, the set inputs ran up to 75 um and carried 30
@@ -332,7 +334,7 @@ with the set-reset latches of the below flags under the left halves and those
 of the above flags under the right halves, every set input reaches the logic
 on a column of its own, and the set-input inverters (0.6u/1u), set-reset
 latches (1u) and flag inverters (1u/2u) are larger. The set inputs now carry
-10.7 to 16.4 fF and every threshold is found at every corner.
+10.7 to 16.5 fF and every threshold is found at every corner.
 
 **Two set inputs shorted.** The set inputs of latches A and B left on the same
 column and their drops overlapped between the Metal5 lines that they used, so
