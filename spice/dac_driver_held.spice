@@ -10,7 +10,7 @@
 .subckt dac_driver_held bot hi lo en trk shift vref vcm vboost vdd vss units=1
 
 * ------------------------------------------------------------ plate switches
-xmref  bot  vdd     vref  vdd  sg13_lv_pmos  w='max(0.67u,2.55*max(0.15u,units*0.059u))'  l=0.13u  ng='max(1,floor(units/8))'   m=1  $ as MREF, gate at vdd
+xmref  bot  vdd     vref  vdd  sg13_lv_pmos  w='max(0.67u,2.2*max(0.15u,units*0.059u))'   l=0.13u  ng='max(1,floor(units/8))'   m=1  $ as MREF, gate at vdd
 xmgnd  bot  vss     vss   vss  sg13_lv_nmos  w='max(0.15u,units*0.059u)'                  l=0.13u  ng='max(1,floor(units/8))'   m=1  $ as MGND, gate at ground
 xmvcm  bot  vboost  vcm   vss  sg13_hv_nmos  w='max(0.3u,units*0.1875u)'                  l=0.45u  ng='max(1,floor(units/16))'  m=1  $ as MVCM, gate at vboost
 
