@@ -4,8 +4,10 @@
 # ---------------------------------------------------------------------------
 """Print spice/cdac.spice:  python3 scripts/gen_cdac.py > spice/cdac.spice
 
-With --held, print spice/cdac_held.spice, in which every driver but the shift
-group's is spice/dac_driver_held.spice (the deck includes both).
+With --held, print spice/cdac_held.spice, in which the groups other than the
+shift group share one bottom-plate node a side, held by one instance of
+spice/dac_driver_held.spice whose widths are the sums of the groups' own (the
+deck includes both driver files).
 """
 import sys
 
@@ -26,6 +28,30 @@ BOTTOM_WIRE_PER_UNIT_FF = 0.4
 # other loads on each top plate at the sampling instant, counted in their own cells
 SWITCH_ESTIMATE_FF = 6.0
 LATCH_GATES_ESTIMATE_FF = 74.0      # measured by charge on the detector with its latches in reset
+
+
+# ---------------------------------------------------------------- held driver widths
+# The expressions of xschem/dac_driver.sch for the devices that the held driver
+# keeps, in um, for a group of the given units.
+def held_widths(units):
+    fingers = max(1, units // 8)
+    ground = max(0.15, units * 0.059)
+    return {
+        "wref": max(0.67, 2.2 * ground), "ngref": fingers,
+        "wgnd": ground, "nggnd": fingers,
+        "wvcm": max(0.3, units * 0.1875), "ngvcm": max(1, units // 16),
+        "win": 1.0, "wdec": max(1.0, units * 0.08), "wden": max(1.5, units * 0.12),
+    }
+
+
+def held_instance(groups):
+    """Parameters of one held driver standing for the given groups: sums of widths and fingers."""
+    total = {}
+    for units in groups:
+        for key, value in held_widths(units).items():
+            total[key] = total.get(key, 0) + value
+    return " ".join(f"{key}={value:g}" if key.startswith("ng") else f"{key}={value:.4g}u"
+                    for key, value in total.items())
 
 
 def unit_ff():
@@ -53,16 +79,25 @@ def main(held=False):
     for side_name, top, hi, lo in (("p", "topp", "dn", "up"), ("n", "topn", "up", "dn")):
         out.append("")
         out.append(f"* ---------------------------------------------------------- {side_name} side")
+        held_groups = []
         for k, count in enumerate(GROUPS, start=1):
-            bottom = f"bot{side_name}{k}"
+            lumped = held and k != SHIFT_GROUP
+            bottom = f"bot{side_name}{'h' if lumped else k}"
             for unit in range(1, count + 1):
                 out.append(f"XC{side_name}{k}_{unit} {top} {bottom} cap_cmim w={side} l={side} m=1")
             wire = BOTTOM_WIRE_FIXED_FF + BOTTOM_WIRE_PER_UNIT_FF * count
             out.append(f"XW{side_name}{k} {bottom} vss cparasitic C={wire:g}f")
+            if lumped:
+                held_groups.append(count)
+                continue
             shift = "trk" if k == SHIFT_GROUP else "vss"
-            driver = "dac_driver_held" if held and k != SHIFT_GROUP else "dac_driver"
             out.append(f"XD{side_name}{k} {bottom} {hi} {lo} en{k} trk {shift} "
-                       f"vref vcm vboost vdd vss {driver} units={count}")
+                       f"vref vcm vboost vdd vss dac_driver units={count}")
+        if held_groups:
+            out.append(f"* groups {', '.join(str(k) for k in range(1, 8) if k != SHIFT_GROUP)} "
+                       f"({sum(held_groups)} units) held at vcm by one driver")
+            out.append(f"XD{side_name}h bot{side_name}h {hi} {lo} vss trk vss vref vcm vboost vdd vss "
+                       f"dac_driver_held {held_instance(held_groups)}")
         out.append(f"XC{side_name}8_1 {top} vcm cap_cmim w={side} l={side} m=1")
         out.append(f"XW{side_name}top {top} vss cparasitic C={TOP_WIRE_FF:g}f")
 
