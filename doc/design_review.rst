@@ -167,8 +167,10 @@ runs of one bench.
      - dac_settle at slow (sim, schematic): decision to plate 0.457 ns
        against 0.5 ns, largest step error 0.031 LSB, every hand-over
        breaks before it makes (0.032 ns); capture at slow (sim): 0
-       mismatches. The pump is not yet resized for the lighter load
-       (pending row boost_pump_load)
+       mismatches. The pump, resized for the lighter load (1.0 pF flying
+       capacitors, 15 pF reservoir), reaches 1.7 vdd in 196.2, 268.1 and
+       179.5 ns at tt, slow and fast with 36 to 44 mV of ripple (startup
+       at each corner, sim, schematic, runs pump_startup_*)
    * - R2
      - The next step's enable rose 90 ps before the stale decision fell at
        slow, so a driver could capture the previous step's decision.
@@ -200,15 +202,18 @@ runs of one bench.
        through unequal bottom-plate impedances of the decided groups and
        moves the window by 2.1 mV. The vref and ground switches of every
        group now have equal on-resistance at tt, with the ground switch's
-       gate swinging to vref (ratio 0.98 to 1.06 at tt, up to 1.17 at slow
-       and 1.16 at fast). The window has not yet been measured inside a
-       conversion with it.
+       gate swinging to vref. The vref switch, at 2.2 times the ground
+       switch's width, centres the window after a step in either
+       direction.
      - diagnostic convert deck at fast and a window search with the 64-unit
        group held decided (design notes, section 7). With the enable fix of
        R2 in, the on-level inputs at fast end early again (crossings run
        fast_convert_levels: 224, 240, 260 and 264 at comparisons 4, 5, 7
-       and 6, largest error 0.65 LSB), but the plate-state shift is still
-       there; open: pending row window_in_conversion
+       and 6, largest error 0.65 LSB). step_window measures the window at
+       comparison 2 after a real step 1 in each direction, own rows
+       step_window_inner, _outer, _narrow and _wide: nearer threshold 1.06,
+       1.33 and 1.84 mV from zero residue and farther 2.97, 1.89 and
+       2.10 mV at tt, slow and fast (sim, schematic, runs step2_*)
    * - R6
      - The stress figure leaves out gate-bulk and drain-bulk of the devices
        whose gate or drain sits on the boosted node.
@@ -267,8 +272,9 @@ runs of one bench.
        vref switch resistance is 0.98 to 1.06 at tt, 1.08 to 1.17 at slow
        and 1.12 to 1.16 at fast over the seven groups.
      - DC deck of the switches at each corner, not kept (design notes,
-       section 4); the window in a conversion stays open (pending row
-       window_in_conversion)
+       section 4); the window after a step is centred with the vref switch
+       at 2.2 times the ground switch (step_window at each corner, runs
+       step2_*, design notes, section 7)
    * - 17
      - The vcm switch's shifter draws about 140 fC a frame whatever the step,
        and 0.0625 um would be below the kit's minimum width for the smallest

@@ -115,6 +115,23 @@ drivers, and 1.3 instead of 4.3 minutes. The sfdr bench uses the same array.
 The decision, convert, power, startup, stress, dac_settle and capture benches
 keep whole drivers.
 
+**Held groups still a third of a window sample.** With the twelve held drivers
+the coarse deck of one window sample still spent 38 s of its CPU time in
+them: the same deck with those drivers replaced by 100 ohm to vcm took 23 s
+(slow, -20 C, mismatch sample 3, one thread, diagnostic copies). The six held
+groups of a side now share one bottom-plate node and one held driver whose
+widths and finger counts are the sums of the groups' own (scripts/gen_cdac.py
+sums the schematic's expressions). The groups' switches give equal RC, so
+their plates move together. The coarse deck then took 26 s, and the nominal
+window at tt, slow and fast was the same to 0.1 uV as with a driver a group
+(runs winL_* against winO_*, window, sim, schematic). Two further changes were
+paired on the same three nominal runs and not taken, because each moved a
+threshold by more than a tenth of the window row's margin of about 1 mV:
+trapezoidal integration in place of gear, about 30% faster, moved one
+threshold by 0.40 mV at tt and at fast; a frame of four cycles in place of
+five (track 16 ns instead of 25 ns), about 20% faster, moved the upper
+threshold at slow by 0.13 mV.
+
 **Power deck without an operating point.** With the new logic the power deck
 (DC supplies, boost rail preset by .ic) found no operating point and fell back
 to a transient one, which left the pump off its preset and read the pump at
@@ -185,10 +202,12 @@ measured pair (3.06 times the NMOS width for the PMOS) gave ratios of 1.12 at
 64 units and 0.68 at 1 and 2 units at tt (DC deck of the switches, schematic,
 not kept), because the on-resistance per width changes with finger width
 differently for the two types, and sharply below 0.3 um. The NMOS now uses
-0.47 um fingers and the PMOS 2.55 times its width in 1.2 um fingers, with a 0.67 um
-floor that matches the NMOS at its 0.15 um floor. The ratio of ground to vref
-switch resistance is then 0.98 to 1.06 at tt, 1.08 to 1.17 at slow and 1.12 to
-1.16 at fast over the seven groups.
+0.47 um fingers and the PMOS first 2.55 and now 2.2 times its width (section 7,
+the window after a step), with a 0.67 um floor that matches the NMOS at its
+0.15 um floor. At 2.55 times, the ratio of ground to vref switch resistance
+was 0.98 to 1.06 at tt, 1.08 to 1.17 at slow and 1.12 to 1.16 at fast over the
+seven groups; at 2.2 times the vref switch has about 1.15 times the ground
+switch's resistance at tt, which centres the window after a step.
 
 **Shift group's vref switch met a boosted vcm gate.** In the first dac_settle
 run at slow the shift group's vref switch turned on 1.7 ns before its vcm gate
@@ -377,6 +396,16 @@ the boot capacitors. The window and sfdr decks ran at slow with the wells
 (3.58 mV at -20 C, 68.16 dB at 85 C), and convert, decision and power have
 not been rerun yet.
 
+**Boost pump sized for the previous drivers.** The pump's flying capacitors
+and 26 pF reservoir were sized for drivers that drew 2.08 pC a frame from the
+boost rail; the scaled drivers draw 0.99 pC. The flying capacitors are now
+26 um MIM squares (about 1.0 pF), their inverters 6 um and 3 um, and the
+reservoir eleven 30 um MIM squares (about 15 pF). The ten HV MOS capacitors of
+the reservoir are gone, ten fewer PSP devices in every whole-circuit deck. The
+rail rises above 1.7 vdd in 196.2 ns at tt, 268.1 ns at slow and 179.5 ns at
+fast, with a ripple of 36.2, 35.4 and 43.8 mV against the 50 mV budget
+(startup at each corner, sim, schematic, runs pump_startup_*).
+
 **Trapezoidal ringing in the stress deck.** With the trapezoidal rule the
 stress deck at fast read 1.81 V on a DAC driver's stack node (nm1 under
 MMA2), where gear gives 1.64 V (run stress_fast_well and a diagnostic copy
@@ -425,6 +454,19 @@ at tt and by +3.05 and -2.89 mV at fast, while its width stayed 3.49 to 3.90 mV
 0.67 mV (tt) and 1.10 mV (fast) past zero residue, so a residue on a level is
 decided as a bit and the conversion ends one level off. This is the plate-state
 shift of the note above, now with its own rows.
+
+**Window centred after a step by the vref switch.** With the driver scaled to
+each group and its vref switch 2.55 times the ground switch's width, the
+centre at comparison 2 moved against the step's direction (-2.06 and +1.93 mV
+at fast): the common-mode kick now returned faster through the vref side.
+Runs of the step "above" alone gave a centre of +2.36 mV at fast with 1.7
+times, +0.75 mV with 2.0 times, and with 2.1 times +0.97 mV at tt and +0.34 mV
+at slow (step_window, sim, schematic). The vref switch is now 2.2 times the
+ground switch. All four rows are then met at every corner (step_window at tt,
+slow and fast, sim, schematic, runs step2_*): the nearer threshold lies 1.06,
+1.33 and 1.84 mV from zero residue, the farther 2.97, 1.89 and 2.10 mV, and
+the width 3.23 to 4.12 mV, with centres of +0.89 and -0.91 mV at tt, +0.11 and
+-0.28 mV at slow, and +0.12 and -0.06 mV at fast.
 
 ## 8 Level detector layout
 
