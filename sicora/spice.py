@@ -1,9 +1,10 @@
 # ---------------------------------------------------------------------------
-# sicora/spice.py   ngspice runs for the command benches
+# sicora/spice.py   ngspice runs and waveform files for the benches
 # ---------------------------------------------------------------------------
 import os
 import re
 import subprocess
+from array import array
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -137,3 +138,45 @@ def read_wrdata(path: Path):
     if not rows:
         raise SimulationError(f"{path}: no data")
     return rows
+
+
+def read_raw(path: Path) -> dict:
+    """Vectors of a binary ngspice raw file of real data, by name; v(node) becomes node."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no raw file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path}: not a binary raw file")
+
+    # header
+    fields, names, listing = {}, [], False
+    for line in data[:marker].decode("ascii", "replace").splitlines():
+        if listing:
+            words = line.split()
+            if len(words) >= 3 and words[0].isdigit():
+                names.append(words[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+        listing = key.strip() == "Variables"
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError) as exc:
+        raise SimulationError(f"{path}: no variable or point count") from exc
+    if "complex" in fields.get("Flags", "") or count != len(names) or count < 2 or points < 1:
+        raise SimulationError(f"{path}: garbled header")
+
+    # body, written point by point in the machine's byte order
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise SimulationError(f"{path}: {len(body)} bytes for {points} points of {count} vectors")
+    values = array("d")
+    values.frombytes(body)
+    vectors = {}
+    for index, name in enumerate(names):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        vectors[name] = values[index::count]
+    return vectors
