@@ -23,25 +23,17 @@ class MeasurementError(ValueError):
     pass
 
 
-def pwl(points, ramp=None):
-    """PWL text from (time, level) pairs, with EDGE-long ramps at every change.
-
-    With ramp=t the first level is reached from 0 V in t, beside the supply ramp.
-    """
+def pwl(points):
+    """PWL text from (time, level) pairs, with EDGE-long ramps at every change."""
     parts = []
     level = None
     for time, value in points:
         if level is None:
-            parts.append(f"0 {value:.6g}" if ramp is None else f"0 0 {ramp:.4e} {value:.6g}")
+            parts.append(f"0 {value:.6g}")
         elif value != level:
             parts.append(f"{time:.6e} {level:.6g} {time + EDGE:.6e} {value:.6g}")
         level = value
     return "pwl(" + " ".join(parts) + ")"
-
-
-def level(value, ramp=None):
-    """A constant source, or one that rises from 0 V with the supplies."""
-    return f"{value:.6g}" if ramp is None else f"pwl(0 0 {ramp:.4e} {value:.6g})"
 
 
 def track_points(start, frames, vdd):
@@ -64,37 +56,6 @@ def enable_points(start, frames, step, vdd):
 
 def sampling_instants(start, frames):
     return [start + frame * FRAME + BIT_PERIOD / 2 for frame in range(frames)]
-
-
-# ------------------------------------------------------------ array
-def array_netlist():
-    """Text of the array subcircuit, for the netlist walkers."""
-    if CDAC_SPICE.exists():
-        return CDAC_SPICE.read_text()
-    return array_spice()
-
-
-def array_spice():
-    """The DAC array: spice/cdac.spice where it exists, else a stand-in of the same ports."""
-    if CDAC_SPICE.exists():
-        return f".include {CDAC_SPICE}\n"
-    lines = ["* stand-in array: one cap_cmim and one dac_driver a group and side",
-             ".subckt cdac topp topn en1 en2 en3 en4 en5 en6 en7 up dn trk vref vcm vboost vdd vss"]
-    for step in range(1, 8):
-        units = 2 ** (7 - step)
-        side = math.sqrt(units * 20e-15 / 1.5e-3)
-        shift = "trk" if step == 2 else "vss"
-        for top, bot, high, low in (("topp", f"bp{step}", "dn", "up"), ("topn", f"bn{step}", "up", "dn")):
-            lines.append(f"xc{bot} {top} {bot} cap_cmim w={side:.4e} l={side:.4e}")
-            lines.append(f"xd{bot} {bot} {high} {low} en{step} trk {shift} vref vcm vboost vdd vss dac_driver "
-                         f"units={units}")
-    side = math.sqrt(20e-15 / 1.5e-3)
-    lines += [f"xclp topp vcm cap_cmim w={side:.4e} l={side:.4e}",
-              f"xcln topn vcm cap_cmim w={side:.4e} l={side:.4e}",
-              "xwp topp vss cparasitic c=30f",
-              "xwn topn vss cparasitic c=30f",
-              ".ends cdac"]
-    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------ waveforms
@@ -300,41 +261,27 @@ def worst_stress(devices, pair_values):
 
 
 # ------------------------------------------------------------ deck pieces
-def supplies(vdd, ramp=None):
-    """Core rail, and vref and vcm through 2 ohm; ramp=t brings all up from 0 in t."""
-    if ramp is None:
-        levels = {"vdd": f"{vdd}", "vref_src": "{vref}", "vcm_src": "{vcm}"}
-    else:
-        levels = {"vdd": f"pwl(0 0 {ramp:.3e} {vdd})",
-                  "vref_src": f"pwl(0 0 {ramp:.3e} {{vref}})",
-                  "vcm_src": f"pwl(0 0 {ramp:.3e} {{vcm}})"}
+def supplies(vdd):
+    """Core rail, and vref and vcm through 2 ohm."""
     return "\n".join([
-        f"vsupply vdd 0 {levels['vdd']}",
-        f"vref_src vref_src 0 {levels['vref_src']}",
+        f"vsupply vdd 0 {vdd}",
+        "vref_src vref_src 0 {vref}",
         "rref vref_src vref 2",
-        f"vcm_src vcm_src 0 {levels['vcm_src']}",
+        "vcm_src vcm_src 0 {vcm}",
         "rcm vcm_src vcm 2",
     ]) + "\n"
 
 
-def controls(start, frames, vdd, decide=True, up=True, ramp=None):
-    """Control-logic outputs through kit cells: trk, the seven step enables, up and dn.
-
-    up is a constant decision, or (time, level) points for the up line, dn its complement.
-    """
-    lines = [f"vtrk trk_src 0 {pwl(track_points(start, frames, vdd), ramp)}",
+def controls(start, frames, vdd, decide=True):
+    """Control-logic outputs through kit cells: trk, the seven step enables, and up held high."""
+    lines = [f"vtrk trk_src 0 {pwl(track_points(start, frames, vdd))}",
              "xtrkbuf trk trk_src vdd 0 sg13g2_buf_8"]
     for step in range(1, 8):
         points = enable_points(start, frames, step, vdd) if decide else [(0.0, 0.0)]
         lines += [f"ven{step} en{step}_src 0 {pwl(points)}",
                   f"xen{step} en{step} en{step}_src vdd 0 sg13g2_dlygate4sd3_1"]
-    if isinstance(up, bool):
-        up_text, down_text = level(vdd if up else 0, ramp), level(0 if up else vdd, ramp)
-    else:
-        up_text = pwl(up, ramp)
-        down_text = pwl([(time, vdd - value) for time, value in up], ramp)
-    lines += [f"vup up_src 0 {up_text}",
-              f"vdn dn_src 0 {down_text}",
+    lines += [f"vup up_src 0 {vdd:.6g}",
+              "vdn dn_src 0 0",
               "xupbuf up up_src vdd 0 sg13g2_buf_1",
               "xdnbuf dn dn_src vdd 0 sg13g2_buf_1"]
     return "\n".join(lines) + "\n"

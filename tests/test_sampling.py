@@ -114,9 +114,9 @@ def test_value_at_interpolates_and_refuses_outside():
         sampling.value_at([0.0, 1.0], [0.0, 1.0], 1.5)
 
 
-def test_pwl_ramps_and_edges():
-    text = sampling.pwl([(0.0, 1.2), (10e-9, 0.0)], ramp=1e-9)
-    assert text == "pwl(0 0 1.0000e-09 1.2 1.000000e-08 1.2 1.010000e-08 0)"
+def test_pwl_edges():
+    text = sampling.pwl([(0.0, 1.2), (10e-9, 0.0)])
+    assert text == "pwl(0 1.2 1.000000e-08 1.2 1.010000e-08 0)"
     assert sampling.pwl([(0.0, 0.0), (5e-9, 0.0)]) == "pwl(0 0)"
 
 
@@ -251,13 +251,3 @@ def test_sfdr_bench_refuses_a_step_that_is_not_full_scale():
     with pytest.raises(sampling.MeasurementError):
         sfdr.measure(times, (flat, flat, flat, flat))
 
-
-def test_stress_bench_decides_towards_zero():
-    stress = bench("stress")
-    inputs = stress.input_points(+1)
-    decisions = stress.decision_points(1.2)
-    for frame in range(stress.FRAMES):
-        instant = stress.frame_base(frame) + sampling.BIT_PERIOD / 2
-        sample = [level for time, level in inputs if time <= instant][-1]
-        up = [level for time, level in decisions if time <= instant][-1]
-        assert (sample > 0) == (up > 0)
