@@ -79,6 +79,9 @@ minutes = 90
 # benches judged by the rows of another
 ROWS_OF = {"convert_levels": "convert"}
 
+# logs of a run that hold figures
+LOGS = ("command.log", "run.log", "post.log")
+
 
 class CrossingError(RuntimeError):
     pass
@@ -131,11 +134,14 @@ def result_of(entry):
 
 
 def read_values(folder, bench):
-    """Figures that one bench printed, from the command log of its single run."""
-    logs = sorted((folder / "spec" / bench).glob("*/command.log"))
-    if len(logs) != 1:
-        raise CrossingError(f"{len(logs)} command logs of {bench} in {folder.name}")
-    figures = parse_figures(logs[0].read_text())
+    """Figures that one bench printed in its single run: a command's log, or a deck's and its post script's."""
+    runs = sorted(path for path in (folder / "spec" / bench).glob("*") if path.is_dir())
+    if len(runs) != 1:
+        raise CrossingError(f"{len(runs)} runs of {bench} in {folder.name}")
+    figures = {}
+    for name in LOGS:
+        if (runs[0] / name).is_file():
+            figures.update(parse_figures((runs[0] / name).read_text()))
     if not figures:
         raise CrossingError(f"{bench} printed no figure in {folder.name}")
     return figures

@@ -23,6 +23,14 @@ def test_values_come_from_the_bench_log(tmp_path):
     assert crossings.read_values(tmp_path, "startup") == {"settle_ns": 213.5, "rail_v": 1.92}
 
 
+def test_values_of_a_deck_bench_come_from_its_run_and_post_logs(tmp_path):
+    run = tmp_path / "spec" / "stress" / "fast"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("Circuit: * run at fast\nNo. of Data Rows : 2253\n")
+    (run / "post.log").write_text("* worst device xdac.xdp2.xmref, Vdb = 1.6143 V\nworst_v = 1.6143\n")
+    assert crossings.read_values(tmp_path, "stress") == {"worst_v": 1.6143}
+
+
 def test_missing_or_empty_or_doubled_logs_fail(tmp_path):
     with pytest.raises(crossings.CrossingError):
         crossings.read_values(tmp_path, "startup")
