@@ -100,6 +100,7 @@ xdac     topp topn en1 en2 en3 en4 en5 en6 en7 up dn trk vref vcm vboost vdd 0 c
 * The boot capacitors float while tracking, and the kit's isolbox model lets
 * the switch wells settle on a false operating point, so both are preset with
 * the rail. Without the presets the operating point fails at ss, -20 C.
+* The boot capacitors start at vdd and the wells at their inputs (0.9 V, 0 V).
 .ic v(vboost)={1.8*vdd}
 .ic v(xswitchp.nt)={vdd+0.9} v(xswitchp.nb)=0.9
 .ic v(xswitchn.nt)={vdd} v(xswitchn.nb)=0
@@ -107,7 +108,9 @@ xdac     topp topn en1 en2 en3 en4 en5 en6 en7 up dn trk vref vcm vboost vdd 0 c
 
 * ------------------------------------------------------------ analysis
 * One frame for the preset pump to settle, not judged, then three judged
-* frames. Every node voltage goes to stress.raw for the terminal pairs.
+* frames. Every node voltage goes to stress.raw for the terminal pairs of
+* stress_post.py, which finds the pairs in the netlist. The file also holds the
+* models' inner nodes (about 70 MB at fast).
 .tran 1n 3.133333e-07 1.050000e-07
 .control
 set num_threads=1

@@ -12,9 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sicora import sampling                                   # noqa: E402
 from sicora.spice import SimulationError, read_raw            # noqa: E402
 
-DECK = Path(__file__).resolve().parent / "stress.sp"
-DATA = "stress.raw"
-KIT_CELLS = "sg13g2_"        # the kit's standard cells drive the controls and are not judged
+DECK      = Path(__file__).resolve().parent / "stress.sp"
+DATA      = "stress.raw"
+KIT_CELLS = "sg13g2_"        # the kit's logic cells drive the controls and are not judged
 
 
 def judged_instances(deck_text):
