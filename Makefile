@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all setup netlists cosim synth logic_check logic_power kit_rules convert test crossings clean
 
-all: netlists spice/cdac.spice spice/cdac_held.spice cosim synth
+all: netlists spice/cdac.spice spice/cdac_held.spice spice/sicora_split.spice cosim synth
 
 # ------------------------------------------------------------ packages
 setup:
@@ -33,6 +33,10 @@ spice/cdac.spice: scripts/gen_cdac.py
 
 spice/cdac_held.spice: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py --held > $@
+
+# ------------------------------------------------------------ top level with sense sources (generated)
+spice/sicora_split.spice: spice/sicora.spice sicora/supplies.py scripts/split_top.py
+	$(PYTHON) scripts/split_top.py > $@
 
 # ------------------------------------------------------------ logic
 cosim: build/cosim/sar_control_cosim.so
