@@ -123,10 +123,33 @@ def parse_figures(log: str) -> dict:
     return figures
 
 
+def read_figures(path: Path) -> dict:
+    """Every 'name = number' line of a file that a deck printed; any other line is an error."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise SimulationError(f"{path}: not readable ({exc.strerror})") from exc
+    figures = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = FIGURE.match(line)
+        if not match or line[match.end():].strip():
+            raise SimulationError(f"{path}: unparsed line {line!r}")
+        figures[match.group(1).lower()] = float(match.group(2))
+    if not figures:
+        raise SimulationError(f"{path}: no figures")
+    return figures
+
+
 def read_wrdata(path: Path):
     """Columns of an ngspice wrdata file as a list of float lists (x, y pairs kept as written)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise SimulationError(f"{path}: not readable ({exc.strerror})") from exc
     rows = []
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         fields = line.split()
         if not fields:
             continue
