@@ -131,11 +131,19 @@ def result_of(entry):
 
 
 def read_values(folder, bench):
-    """Figures that one bench printed, from the command log of its single run."""
-    logs = sorted((folder / "spec" / bench).glob("*/command.log"))
-    if len(logs) != 1:
-        raise CrossingError(f"{len(logs)} command logs of {bench} in {folder.name}")
-    figures = parse_figures(logs[0].read_text())
+    """Figures that one bench printed in its single run.
+
+    A command bench prints into command.log; a deck bench into run.log, and its
+    post script into post.log.
+    """
+    runs = sorted(path for path in (folder / "spec" / bench).glob("*") if path.is_dir())
+    if len(runs) != 1:
+        raise CrossingError(f"{len(runs)} runs of {bench} in {folder.name}")
+    names = ["command.log"] if (runs[0] / "command.log").exists() else ["run.log", "post.log"]
+    figures = {}
+    for name in names:
+        if (runs[0] / name).exists():
+            figures.update(parse_figures((runs[0] / name).read_text()))
     if not figures:
         raise CrossingError(f"{bench} printed no figure in {folder.name}")
     return figures

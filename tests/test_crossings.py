@@ -34,6 +34,19 @@ def test_missing_or_empty_or_doubled_logs_fail(tmp_path):
         crossings.read_values(tmp_path, "startup")
 
 
+def test_values_of_a_deck_bench_come_from_its_run_and_post_logs(tmp_path):
+    run = tmp_path / "spec" / "dac_settle" / "slow"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("Note: Simulation executed from .control section\nsteps = 3\n")
+    (run / "post.log").write_text("move_ns = 0.457\nsettle_error_lsb = 0.031\n")
+    assert crossings.read_values(tmp_path, "dac_settle") == {"steps": 3.0, "move_ns": 0.457,
+                                                              "settle_error_lsb": 0.031}
+    (run / "post.log").write_text("dac_settle failed: dac_settle.dat: no data\n")
+    (run / "run.log").write_text("Note: Simulation executed from .control section\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_values(tmp_path, "dac_settle")
+
+
 def test_verdict_holds_each_row_in_both_directions():
     # boost_startup: max 400 ns
     assert crossings.verdict("startup", {"settle_ns": 399.0}, "") == "rows met"
