@@ -263,13 +263,16 @@ def test_settle_post_prints_every_figure(tmp_path, waves):
     assert printed["power_uw"] == pytest.approx(113.5, rel=1e-3)
 
 
-def test_settle_step_past_the_edge_fails(tmp_path, waves):
+def test_settle_step_past_the_edge_is_left_unprinted(tmp_path, waves):
     time, wave = waves
-    late = dict(wave, topp=[p + 0.01 * (settle.rising(0, 2) - 1 < t < settle.rising(0, 3)) for t, p in zip(time, wave["topp"])])
+    late = dict(wave, topp=[p + 0.01 * (settle.rising(0, 2) - 1 < t < settle.rising(0, 3))
+                            for t, p in zip(time, wave["topp"])])
     write_settle(tmp_path, time, late)
-    code, printed, error = post("dac_settle_post", tmp_path)
-    assert code != 0
-    assert "settle_msb_ns" not in printed and "not settled" in error
+    code, printed, _ = post("dac_settle_post", tmp_path)
+    assert code == 0
+    assert "settle_msb_ns" not in printed and "settle_ns" not in printed
+    assert printed["settle_error_lsb"] == pytest.approx((0.01 + DIFF_TAIL) / settle.LSB, rel=0.01)
+    assert "move_ns" in printed
 
 
 def test_settle_without_its_file_fails(tmp_path):
