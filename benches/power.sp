@@ -9,12 +9,14 @@ vrefsrc vref_s  0 pwl(0 0 1.000e-09 {vref})
 vcmsrc  vcm_s   0 pwl(0 0 1.000e-09 {vcm})
 rref    vref_s  vref 2
 rcm     vcm_s   vcm  2
+* clock at 120 MHz; reset released between rising edges 1 and 2
 vclk    clk_s   0 pulse(0 {vdd} 3.9500e-09 1e-10 1e-10 4.0667e-09 8.333333e-09)
 rclk    clk_s   clk 50
 vrst    rst_s   0 pwl(0 0 1.6500e-08 0 1.6600e-08 {vdd})
 rrst    rst_s   rst_n 50
 
-* inputs 0.3, -0.55 and 0.1 V in frames 1 to 3, each changed during the track phase before it
+* differential input 0.3 V in frames 0 and 1, -0.55 V in frame 2, 0.1 V in frames 3 and 4,
+* each changed during the track phase before its frame
 vinp    inp_s   0 pwl(0.0000e+00 0.000000 1.0000e-09 0.600000 1.2950e-07 0.600000 1.3050e-07 0.600000
 +                     2.2950e-07 0.600000 2.3050e-07 0.175000 3.2950e-07 0.175000 3.3050e-07 0.500000
 +                     4.2950e-07 0.500000 4.3050e-07 0.500000)
