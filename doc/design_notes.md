@@ -393,8 +393,11 @@ operating point and, with the wells preset, then stalled at 197 ns in the
 same diode. The n-ring is therefore on vdd, the start-up deck starts the
 wells at ground, as at power-up, and the stress deck presets them at vin with
 the boot capacitors. The window and sfdr decks ran at slow with the wells
-(3.58 mV at -20 C, 68.16 dB at 85 C), and convert, decision and power have
-not been rerun yet.
+(3.58 mV at -20 C, 68.16 dB at 85 C). With the resized pump and the vref
+switch at 2.2 times, convert met its rows at tt, slow and fast (runs
+conv_x_*), decision at slow gave 2.29 and 2.25 ns (run pre_decision_slow),
+power at tt 271.8 uW (run pre_power_tt) and sfdr at slow, 85 C 70.09 dB (run
+pre_sfdr_slow), all sim runs on the schematic.
 
 **Boost pump sized for the previous drivers.** The pump's flying capacitors
 and 26 pF reservoir were sized for drivers that drew 2.08 pC a frame from the
