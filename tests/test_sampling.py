@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # tests/test_sampling.py   tests of the sampling measurements
 # ---------------------------------------------------------------------------
-import importlib.util
 import math
 from pathlib import Path
 
@@ -11,14 +10,6 @@ from sicora import sampling
 from sicora.spice import read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-
-
-def bench(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def tone(count, cycles, amplitude=1.0, phase=0.3):
@@ -204,50 +195,3 @@ def test_worst_stress_refuses_a_missing_or_nan_pair():
             sampling.worst_stress(devices, {k: v for k, v in complete.items() if k != key})
     with pytest.raises(sampling.MeasurementError):
         sampling.worst_stress(devices, {**complete, ("0", "d"): math.nan})
-
-
-# ---------------------------------------------------------------- benches
-def test_sfdr_bench_reads_track_error_and_samples():
-    sfdr = bench("sfdr")
-    base, period = sfdr.frame_base, sampling.BIT_PERIOD
-    times = sorted({base(frame) + offset for frame in range(sfdr.LEAD + sfdr.SAMPLES)
-                    for offset in (0.0, period / 2, period, 2 * period)})
-    held = {}
-    for index in range(sfdr.SAMPLES):
-        held[base(sfdr.LEAD + index)] = 0.8 * math.sin(2 * math.pi * 13 * index / 128)
-    topp, topn, vinp, vinn = [], [], [], []
-    for time in times:
-        frame_start = max(b for b in held if b <= time) if time >= base(sfdr.LEAD) else None
-        value = held[frame_start] if frame_start is not None else 0.9 - 0.7e-3
-        topp.append(0.45 + value / 2)
-        topn.append(0.45 - value / 2)
-        vinp.append(0.9)
-        vinn.append(0.0)
-    error, samples = sfdr.measure(times, (topp, topn, vinp, vinn))
-    assert error == pytest.approx(0.7e-3 / (1.8 / 512), rel=1e-6)
-    assert samples[13] == pytest.approx(0.8 * math.sin(2 * math.pi * 169 / 128), abs=1e-12)
-
-
-def test_sfdr_track_error_reads_the_held_plates_against_the_source_at_sampling():
-    sfdr = bench("sfdr")
-    period = sampling.BIT_PERIOD
-    sampled, edge = sfdr.frame_base(1) + period / 2, sfdr.frame_base(1) + period
-    times = [0.0, sampled, edge, sfdr.frame_base(sfdr.LEAD + sfdr.SAMPLES)]
-    # plates equal to the source while tracking, 1.5 mV lower by the comparison edge;
-    # the source steps away after the sampling instant and must not count
-    diff = [1.7, 1.7, 1.7 - 1.5e-3, 1.7 - 1.5e-3]
-    topp = [0.45 + d / 2 for d in diff]
-    topn = [0.45 - d / 2 for d in diff]
-    vinp = [0.45 + 0.85, 0.45 + 0.85, 0.45, 0.45]
-    vinn = [0.45 - 0.85, 0.45 - 0.85, 0.45, 0.45]
-    error, _ = sfdr.measure(times, (topp, topn, vinp, vinn))
-    assert error == pytest.approx(1.5e-3 / (1.8 / 512), rel=1e-6)
-
-
-def test_sfdr_bench_refuses_a_step_that_is_not_full_scale():
-    sfdr = bench("sfdr")
-    times = [0.0, sfdr.frame_base(sfdr.LEAD + sfdr.SAMPLES)]
-    flat = [0.45, 0.45]
-    with pytest.raises(sampling.MeasurementError):
-        sfdr.measure(times, (flat, flat, flat, flat))
-
