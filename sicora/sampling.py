@@ -8,50 +8,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CDAC_SPICE = ROOT / "spice" / "cdac.spice"
-HELD_SPICE = [ROOT / "spice" / "dac_driver_held.spice", ROOT / "spice" / "cdac_held.spice"]
 
 # ------------------------------------------------------------ frame timing
 BIT_PERIOD = 1 / 120e6
 FRAME      = 12 * BIT_PERIOD
-EDGE       = 100e-12
-ENABLE_LAG = 0.3e-9          # the delay cell adds about 0.1 ns more
 
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 class MeasurementError(ValueError):
     pass
-
-
-def pwl(points):
-    """PWL text from (time, level) pairs, with EDGE-long ramps at every change."""
-    parts = []
-    level = None
-    for time, value in points:
-        if level is None:
-            parts.append(f"0 {value:.6g}")
-        elif value != level:
-            parts.append(f"{time:.6e} {level:.6g} {time + EDGE:.6e} {value:.6g}")
-        level = value
-    return "pwl(" + " ".join(parts) + ")"
-
-
-def track_points(start, frames, vdd):
-    """Track from the rising edge of cycle 9 to the falling edge of cycle 0."""
-    points = [(0.0, vdd)]
-    for frame in range(frames):
-        base = start + frame * FRAME
-        points += [(base + BIT_PERIOD / 2, 0.0), (base + 9 * BIT_PERIOD, vdd)]
-    return points
-
-
-def enable_points(start, frames, step, vdd):
-    """Step enable k: high while clk is high in cycle k, plus the delay cell."""
-    points = [(0.0, 0.0)]
-    for frame in range(frames):
-        rise = start + frame * FRAME + step * BIT_PERIOD + ENABLE_LAG
-        points += [(rise, vdd), (rise + BIT_PERIOD / 2, 0.0)]
-    return points
 
 
 def sampling_instants(start, frames):
@@ -258,59 +224,3 @@ def worst_stress(devices, pair_values):
     if worst is None:
         raise MeasurementError("no device to judge")
     return worst
-
-
-# ------------------------------------------------------------ deck pieces
-def supplies(vdd):
-    """Core rail, and vref and vcm through 2 ohm."""
-    return "\n".join([
-        f"vsupply vdd 0 {vdd}",
-        "vref_src vref_src 0 {vref}",
-        "rref vref_src vref 2",
-        "vcm_src vcm_src 0 {vcm}",
-        "rcm vcm_src vcm 2",
-    ]) + "\n"
-
-
-def controls(start, frames, vdd, decide=True):
-    """Control-logic outputs through kit cells: trk, the seven step enables, and up held high."""
-    lines = [f"vtrk trk_src 0 {pwl(track_points(start, frames, vdd))}",
-             "xtrkbuf trk trk_src vdd 0 sg13g2_buf_8"]
-    for step in range(1, 8):
-        points = enable_points(start, frames, step, vdd) if decide else [(0.0, 0.0)]
-        lines += [f"ven{step} en{step}_src 0 {pwl(points)}",
-                  f"xen{step} en{step} en{step}_src vdd 0 sg13g2_dlygate4sd3_1"]
-    lines += [f"vup up_src 0 {vdd:.6g}",
-              "vdn dn_src 0 0",
-              "xupbuf up up_src vdd 0 sg13g2_buf_1",
-              "xdnbuf dn dn_src vdd 0 sg13g2_buf_1"]
-    return "\n".join(lines) + "\n"
-
-
-def held_array_spice():
-    """The array with every driver but the shift group's held at vcm."""
-    missing = [path for path in HELD_SPICE if not path.exists()]
-    if missing:
-        raise MeasurementError(f"held array not built: {missing}")
-    return "".join(f".include {path}\n" for path in HELD_SPICE)
-
-
-def sampler(pump=True, array="cdac"):
-    """Pump, the two switches and the array, wired as in the top level."""
-    lines = []
-    if pump:
-        lines.append("xpump clk_core vboost vdd 0 boost_pump")
-    lines += ["xswitchp vinp topp trk vboost vdd 0 bootstrap_switch",
-              "xswitchn vinn topn trk vboost vdd 0 bootstrap_switch",
-              f"xdac topp topn en1 en2 en3 en4 en5 en6 en7 up dn trk vref vcm vboost vdd 0 {array}"]
-    return "\n".join(lines) + "\n"
-
-
-def clock(start, vdd):
-    """120 MHz bit clock through 50 ohm into the kit clock buffer; first rising edge at start."""
-    high = BIT_PERIOD / 2 - EDGE
-    return "\n".join([
-        f"vclk clk_src 0 pulse(0 {vdd} {start - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} {high:.5e} {BIT_PERIOD:.5e})",
-        "rclk clk_src clk 50",
-        "xclkbuf clk_core clk vdd 0 sg13g2_buf_4",
-    ]) + "\n"

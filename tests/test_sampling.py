@@ -105,18 +105,6 @@ def test_value_at_interpolates_and_refuses_outside():
         sampling.value_at([0.0, 1.0], [0.0, 1.0], 1.5)
 
 
-def test_pwl_edges():
-    text = sampling.pwl([(0.0, 1.2), (10e-9, 0.0)])
-    assert text == "pwl(0 1.2 1.000000e-08 1.2 1.010000e-08 0)"
-    assert sampling.pwl([(0.0, 0.0), (5e-9, 0.0)]) == "pwl(0 0)"
-
-
-def test_track_ends_at_the_sampling_instant():
-    points = sampling.track_points(5e-9, 1, 1.2)
-    assert points[1] == (5e-9 + sampling.BIT_PERIOD / 2, 0.0)
-    assert points[2] == pytest.approx((5e-9 + 9 * sampling.BIT_PERIOD, 1.2))
-
-
 # ---------------------------------------------------------------- device stress
 def walker_case():
     return (CASES / "sampling_hierarchy.spice").read_text()
