@@ -16,6 +16,7 @@ from sicora.spice import parse_figures
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 DECK = BENCHES / "sfdr.sp"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def bench(name):
@@ -50,12 +51,14 @@ def deck_line(source):
 FUNDAMENTAL = 0.8
 HARMONIC    = 0.8e-3         # third harmonic 60 dB below the tone
 STEP_LOSS   = 0.7e-3
+CYCLES      = 13
+SAMPLES     = 128
 
 
 def held_samples(harmonic=HARMONIC, order=3):
-    return [FUNDAMENTAL * math.sin(2 * math.pi * post.CYCLES * n / post.SAMPLES + 0.3)
-            + harmonic * math.sin(2 * math.pi * order * post.CYCLES * n / post.SAMPLES + 1.1)
-            for n in range(post.SAMPLES)]
+    return [FUNDAMENTAL * math.sin(2 * math.pi * CYCLES * n / SAMPLES + 0.3)
+            + harmonic * math.sin(2 * math.pi * order * CYCLES * n / SAMPLES + 1.1)
+            for n in range(SAMPLES)]
 
 
 def waveform(samples, frames=None):
@@ -123,7 +126,8 @@ def test_step_that_is_not_full_scale_is_refused():
         post.measure(times, (flat, flat, flat, flat))
 
 
-@pytest.mark.parametrize("content", [None, "", " 0.0 0.4 0.0 0.5\n", " 0.0 0.4 0.0 0.5 0.0 0.9 0.0 x\n"])
+@pytest.mark.parametrize("content", [None, "", (CASES / "sfdr_garbled.dat").read_text(),
+                                     " 0.0 0.4 0.0 0.5 0.0 0.9 0.0 x\n"])
 def test_post_fails_on_a_missing_empty_or_garbled_file(tmp_path, content):
     if content is not None:
         (tmp_path / "sfdr.dat").write_text(content)
