@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import cmath
 import math
-import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,10 +17,6 @@ LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 class MeasurementError(ValueError):
     pass
-
-
-def sampling_instants(start, frames):
-    return [start + frame * FRAME + BIT_PERIOD / 2 for frame in range(frames)]
 
 
 # ------------------------------------------------------------ waveforms
