@@ -36,13 +36,14 @@ def deck(setup, delays, values, stop):
 {frames.sources(values)}
 {frames.converter(setup, "cosim")}
 * KLU gave the same codes as the default solver, 15% faster (demo inputs, tt).
-* The d_cosim logic drops trtol to 1 for the whole circuit; xtrtol puts the
-* default of 7 back (paired runs in the design notes, section 3).
+* The d_cosim logic drops trtol to 1 for the whole circuit. xtrtol=3 runs
+* about a third faster with the same figures; 7 moved codes at fast (paired
+* runs in the design notes, section 3).
 .options interp klu
 .tran 0.25n {stop:.4e}
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=3
 save {saves}
 run
 wrdata outputs.txt {saves}

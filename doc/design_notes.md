@@ -144,12 +144,26 @@ named the clock buffers' part clock_uw, the name of the bench clock source's
 figure, so the buffers were counted twice in a first run (473.9 uW). The part
 is now clock_buffers_uw, and the bench fails if two figures share a name.
 
-**xtrtol paired at tt.** With set xtrtol=7 in the convert deck the tt run took
-19.3 instead of 35.8 minutes (both on a loaded machine). The twelve test codes
-were the same, one fit conversion gave 488 against 489, and the largest error
-after the fit was 0.705 against 0.662 LSB, within a tenth of the margin to
-1.25 LSB. It is not adopted, because it has not been paired at slow and fast,
-where the pump's isolation-well diode stalled the time step before.
+**Truncation tolerance of the conversion paired.** The d_cosim logic sets trtol
+to 1 for the whole circuit, and set xtrtol gives it another value. With the
+pump's n-ring on vdd the stall in its isolation diode is gone, so three values
+were paired on the convert bench at each corner (sim, schematic, runs
+conv_n_*, conv_3_* and conv_x_*):
+
+| xtrtol | tt | slow | fast | CPU minutes at fast |
+|---|---|---|---|---|
+| 1 (none set) | 0.598 LSB, 0.8779 V | 0.480 LSB, 0.8779 V | 0.641 LSB, 0.8742 V | 28.1 |
+| 3 | 0.536 LSB, 0.8779 V | same codes as 1 | same codes as 1 | 17.5 |
+| 7 | same codes as 1 | same codes as 1 | 0.745 LSB, 0.8751 V | 16.3 |
+
+Each cell gives the largest error after the fit and the reach. At 7 three
+codes moved at fast (two fit conversions and in_p037), which moved the reach
+by 0.9 mV and the error by 0.10 LSB, more than a tenth of either margin. At 3
+only in_p160 at tt moved (416 after four comparisons against 417 after
+eight), an input half a code off its levels, and the error moved by
+0.062 LSB, inside a tenth of the 0.65 LSB margin of the typical accuracy row.
+The convert deck uses 3. All runs shared a loaded machine, so the times
+compare only roughly.
 
 ## 4 DAC driver
 
