@@ -101,7 +101,9 @@ xdac     topp topn en1 en2 en3 en4 en5 en6 en7 up dn trk vref vcm vboost vdd 0 c
 * the switch wells settle on a false operating point, so both are preset with
 * the rail. Without the presets the operating point fails at ss, -20 C.
 * The boot capacitors start at vdd and the wells at their inputs (0.9 V, 0 V).
-.ic v(vboost)={1.8*vdd}
+* The pump's flying-capacitor tops are preset in the clock-low state, because
+* its cross-coupled pair left the operating point unsolved at ss, -20 C.
+.ic v(vboost)={1.8*vdd} v(xpump.ta)={1.8*vdd} v(xpump.tb)={vdd}
 .ic v(xswitchp.nt)={vdd+0.9} v(xswitchp.nb)=0.9
 .ic v(xswitchn.nt)={vdd} v(xswitchn.nb)=0
 .ic v(xswitchp.well)=0.9 v(xswitchn.well)=0
