@@ -37,7 +37,9 @@ AXIS_GAP     = 3.6         # between the halves of a latch, for the crossovers
 LANDING_O    = 2.1         # landing columns of the load nodes, from the axis
 LANDING_P    = 5.7         # TopMetal1 strips of the two landings keep their 1.64 um space
 LANDING_VSS  = 3.9
-LATCH_GAP    = 1.0         # between a latch's crossover stubs and the logic
+LATCH_GAP    = 1.0         # between a latch's outer channel and its logic
+STRAP_PITCH  = 2.0
+TRACK_GAP    = 1.0         # between the facing outer gate tracks of the two latches
 
 
 def nm(value):
@@ -244,17 +246,35 @@ def half_latch(yp):
     return max(x_p, x_n)
 
 
-def set_reset(prow, nrow, flag, set_bar):
+class Reversed:
+    """Collects one row's devices so that they can be placed in the opposite order."""
+
+    def __init__(self, row):
+        self.row, self.devices = row, []
+
+    def add(self, *device):
+        self.devices.append(device)
+
+    def place(self):
+        for device in reversed(self.devices):
+            self.row.add(*device)
+
+
+def set_reset(prow, nrow, flag, set_bar, outward=False):
+    """Set-reset latch with its set input first, or last when outward is set."""
+    if outward:
+        prow, nrow = Reversed(prow), Reversed(nrow)
     nand2(prow, nrow, f"q_{flag}", set_bar, f"qb_{flag}", "1u", "1u")
     nand2(prow, nrow, f"qb_{flag}", "clrb", f"q_{flag}", "1u", "1u")
     inverter(prow, nrow, flag, f"qb_{flag}", "1u", "2u")
+    if outward:
+        prow.place()
+        nrow.place()
 
 
-def logic_block(yp):
-    """Set-reset latches of the below flags on the left and of the above flags on the right,
-    under the latch halves that set them; clock, clear and agreement gates in the middle."""
+def logic_b_block(yp):
+    """Under latch B: its set-reset latches at the ends, clock, clear and agreement gates between."""
     prow, nrow = Row("p", yp), Row("n", 0.0)
-    set_reset(prow, nrow, "da", "sb_below_a")
     set_reset(prow, nrow, "db", "sb_below_b")
     nand2(prow, nrow, "dnn", "q_da", "q_db", "1u", "1u")
     inverter(prow, nrow, "dn", "dnn", "2u", "4u")
@@ -267,8 +287,20 @@ def logic_block(yp):
     nand2(prow, nrow, "clrb", "gclk", "d3", "1u", "1u")
     inverter(prow, nrow, "up", "upn", "2u", "4u")
     nand2(prow, nrow, "upn", "q_ua", "q_ub", "1u", "1u")
-    set_reset(prow, nrow, "ub", "sb_above_b")
-    set_reset(prow, nrow, "ua", "sb_above_a")
+    set_reset(prow, nrow, "ub", "sb_above_b", outward=True)
+    prow.close()
+    nrow.close()
+    return max(prow.x, nrow.x)
+
+
+def logic_a_block(yp, spread=0.0):
+    """Over latch A: its two set-reset latches, spread apart so that each set input is short."""
+    prow, nrow = Row("p", yp), Row("n", 0.0)
+    set_reset(prow, nrow, "da", "sb_below_a")
+    prow.close()
+    nrow.close()
+    prow.x = nrow.x = max(prow.x, nrow.x) + spread
+    set_reset(prow, nrow, "ua", "sb_above_a", outward=True)
     prow.close()
     nrow.close()
     return max(prow.x, nrow.x)
@@ -309,7 +341,7 @@ class Block:
     """One row pair with its own channels: placed twice, first to size the channels."""
 
     def __init__(self, name, placer, fixed=None, axis=(), cross=(), exits=(), exit_side=1, lowest=-1e9,
-                 tallest=(6.0, 3.0), pitch=TRACK_PITCH, reserved=()):
+                 tallest=(6.0, 3.0), pitch=TRACK_PITCH, reserved=(), overhead=()):
         global target
         self.name = name
         self.tallest_p, self.tallest_n = tallest
@@ -323,9 +355,12 @@ class Block:
         target = scratch
         pins.clear()
         self.width = placer(20.0)
+        pins[:] = [pin for pin in pins if pin.net not in overhead]
         left_edge = min(p.x for p in pins)
         self.exit_x = {}
         for k, net in enumerate(self.exits):
+            if net is None:
+                continue
             self.exit_x[net] = (self.width + 1.0 + COLUMN_PITCH * k) if exit_side > 0 else \
                 (left_edge - 1.5 - COLUMN_PITCH * k)
         plan = self.plan(lowest)
@@ -343,6 +378,8 @@ class Block:
         target = self.cell
         pins.clear()
         placer(self.yp)
+        self.overhead = [pin for pin in pins if pin.net in overhead]
+        pins[:] = [pin for pin in pins if pin.net not in overhead]
         self.plan_ = self.plan(lowest)
         self.tracks = self.draw()
         box("nwell", 0.0 if self.axis else left_edge - 1.0, self.yp - 0.8, self.width + 0.2,
@@ -417,7 +454,7 @@ class Block:
 
 
 # ----------------------------------------------------------------- latches
-HALF_EXITS = ["sb", "clkb", "vdd", "vss", "in"]
+HALF_EXITS = ["sb", None, None, "vdd", "vss", "clkb"]   # two free slots beside the set input
 CAP_LENGTH = {"p1_a": LOAD_BASE, "p2_a": LOAD_SKEW, "o1_a": LOAD_COUNTER, "o2_a": LOAD_BASE,
               "p1_b": LOAD_SKEW, "p2_b": LOAD_BASE, "o1_b": LOAD_BASE, "o2_b": LOAD_COUNTER}
 PORTS = ["inp", "inn", "clk", "cmp_en", "up", "dn", "ua", "da", "ub", "db", "vdd", "vss"]
@@ -465,8 +502,56 @@ def half_landings(half):
     via("via4", LANDING_VSS, y_vss + 0.5)
 
 
+def strap_levels(half):
+    """Input strap heights: on the gate taps, and one pitch above them over the gate channel."""
+    head = max(pin.y for pin in half.overhead)
+    return head, head + STRAP_PITCH
+
+
+def input_straps(half):
+    """Metal5 straps joining each input's gate taps in both halves; returns the link ends.
+
+    In each half the own input runs on the lower strap, stacked straight onto its taps, and
+    the other side's input on the upper strap, reached from its tap on Metal4. The two swap
+    levels at the axis, where inn drops to Metal4 under inp. Each lower strap runs 0.6 um
+    past its outermost tap, where the link to the other latch lands.
+    """
+    lower, upper = strap_levels(half)
+    ends = {}
+    for net, sign in (("inn", 1), ("inp", -1)):
+        own = [sign * pin.x for pin in half.overhead if pin.net == "in"]
+        for x, y in [(sign * pin.x, pin.y) for pin in half.overhead if pin.net == "in"]:
+            via("via2", x, y)
+            via("via3", x, y)
+            box("m2", x - 0.145, y - 0.145, x + 0.145, y + 0.36)
+            box("m4", x - 0.145, y - 0.145, x + 0.145, y + 0.36)
+            via("via4", x, y)
+        outer = sign * (max(sign * x for x in own) + 0.6)
+        inner = sign * 0.5
+        box("m5", min(outer, inner) - 0.15, lower - 0.15, max(outer, inner) + 0.15, lower + 0.15)
+        ends[net] = (outer, lower)
+
+        # other side's tap in this half, on the upper strap
+        for x, y in [(sign * pin.x, pin.y) for pin in half.overhead if pin.net == "inx"]:
+            via("via2", x, y)
+            via("via3", x, y)
+            box("m2", x - 0.145, y - 0.145, x + 0.145, y + 0.36)
+            box("m4", x - 0.145, y - 0.145, x + 0.145, upper + 0.145)
+            via("via4", x, upper)
+            start = -0.5 if sign > 0 else -1.1
+            box("m5", min(x, start) - 0.15, upper - 0.15, max(x, start) + 0.15, upper + 0.15)
+
+    # swap at the axis: inp stays on Metal5, inn crosses under it on Metal4
+    box("m5", -0.65, lower - 0.15, -0.35, upper + 0.15)
+    via("via4", 0.5, lower)
+    box("m4", 0.355, lower - 0.145, 0.645, upper + 0.145)
+    box("m4", -1.245, upper - 0.145, 0.645, upper + 0.145)
+    via("via4", -1.1, upper)
+    return ends
+
+
 def latch_cell(name, half, nets):
-    """Two mirrored halves, their crossovers and the four load capacitors below the rows.
+    """Two mirrored halves, their crossovers, input straps and the four load capacitors below the rows.
 
     nets maps (side, node) to the net name, side -1 for the left half.
     """
@@ -475,7 +560,7 @@ def latch_cell(name, half, nets):
     cell.insert(pya.CellInstArray(half.cell.cell_index(), pya.Trans()))
     cell.insert(pya.CellInstArray(half.cell.cell_index(), pya.Trans(pya.Trans.M90, 0, 0)))
     target = cell
-    reach = crossover(half.tracks["in"]["gate_p"], half.tracks["inx"]["gate_p"])
+    ends = input_straps(half)
     crossover(half.tracks["p"]["mid_p"], half.tracks["px"]["mid_p"])
     crossover(half.tracks["o"]["mid_n"], half.tracks["ox"]["mid_n"], -1)
 
@@ -491,7 +576,7 @@ def latch_cell(name, half, nets):
     edge = max(LANDING_O, LANDING_P, LANDING_VSS) + LOAD_WIDTH / 2 + 0.6
     sheet_bottom = min(cap_top - longest - 0.6, half.tracks["vss"]["gate_n"] - 0.3)
     box("m5", -edge, sheet_bottom, edge, cap_top + 0.6)
-    return cell, reach
+    return cell, ends
 
 
 def pin_label(metal, net, x, y):
@@ -500,83 +585,106 @@ def pin_label(metal, net, x, y):
 
 
 # ----------------------------------------------------------------- top
+def logic_cell(name, placer, exit_x, fixed):
+    """A logic block centred on the axis, its columns given in top-cell x."""
+    global target
+    target = scratch = layout.create_cell(name + "_sizing")
+    width = placer(20.0)
+    layout.delete_cell(scratch.cell_index())
+    pins.clear()
+    logic_x = -width / 2
+    block = Block(name, placer, fixed={net: x - logic_x for net, x in fixed.items()})
+    return block, logic_x
+
+
 def build():
-    """Latch B upright, the logic above it and latch A mirrored above the logic."""
+    """Logic B, latch B, latch A mirrored over it and logic A, the input pairs meeting at the axis."""
     global target
     start()
     half = Block("latch_half", half_latch, fixed={"p": LANDING_P, "o": LANDING_O, "vss": LANDING_VSS},
                  axis=("tail", "clkb", "vdd", "vss"),
-                 cross={"p": "mid_p", "px": "mid_p", "o": "mid_n", "ox": "mid_n", "in": "gate_p", "inx": "gate_p"},
-                 exits=HALF_EXITS, exit_side=1, lowest=2.4, tallest=(2.0, 1.5), pitch=LATCH_PITCH)
+                 cross={"p": "mid_p", "px": "mid_p", "o": "mid_n", "ox": "mid_n"},
+                 exits=HALF_EXITS, exit_side=1, lowest=2.4, tallest=(2.0, 1.5), pitch=LATCH_PITCH,
+                 overhead=("in", "inx"))
     half_landings(half)
     sides = {"a": {(-1, "p"): "p1_a", (-1, "o"): "o1_a", (1, "p"): "p2_a", (1, "o"): "o2_a"},
              "b": {(-1, "p"): "p1_b", (-1, "o"): "o1_b", (1, "p"): "p2_b", (1, "o"): "o2_b"}}
-    latch_a, reach = latch_cell("latch_a", half, sides["a"])
+    latch_a, ends = latch_cell("latch_a", half, sides["a"])
     latch_b, _ = latch_cell("latch_b", half, sides["b"])
-
-    # Latch B takes its set input two columns inside the exits, so that the set inputs of
-    # both latches reach the logic on columns of their own.
     exit_x = half.exit_x
-    inner_sb = exit_x["sb"] - 2 * COLUMN_PITCH
-    drops = {"sb_below_a": ("a", -1, "sb", -exit_x["sb"]), "sb_below_b": ("b", -1, "sb", -inner_sb),
-             "sb_above_a": ("a", 1, "sb", exit_x["sb"]), "sb_above_b": ("b", 1, "sb", inner_sb)}
-    for net in ("clkb", "vdd", "vss"):
-        drops[net] = ("ab", 1, net, exit_x[net])
 
-    # logic centred on the axis, trial placement first for its width
-    target = scratch = layout.create_cell("logic_trial")
-    logic_width = logic_block(20.0)
+    # Shared columns beyond the exits. The supplies lie between the set inputs and the
+    # latch clock, which passes latch B's set-input drop on its way to latch A.
+    outer = max(exit_x.values()) + COLUMN_PITCH
+    shared = {"clkb": exit_x["clkb"], "vdd": exit_x["vdd"], "vss": exit_x["vss"],
+              "clrb": outer, "q_ua": outer + COLUMN_PITCH, "q_da": -outer}
+    columns_b = dict(shared, sb_below_b=-exit_x["sb"], sb_above_b=exit_x["sb"])
+    columns_a = {net: x for net, x in shared.items() if net != "clkb"}
+    columns_a.update(sb_below_a=-exit_x["sb"], sb_above_a=exit_x["sb"])
+
+    # logic A spread to put its set inputs under the exits
+    target = scratch = layout.create_cell("logic_a_sizing")
+    narrow = logic_a_block(20.0)
     layout.delete_cell(scratch.cell_index())
-    pins.clear()
-    logic_x = -logic_width / 2
-    logic = Block("logic", logic_block, fixed={net: x - logic_x for net, (_, _, _, x) in drops.items()},
-                  reserved=[side * exit_x["in"] - logic_x for side in (-1, 1)])
+    spread = max(0.0, 2 * exit_x["sb"] - narrow)
+    logic_b, logic_b_x = logic_cell("logic_b", logic_b_block, exit_x, columns_b)
+    logic_a, logic_a_x = logic_cell("logic_a", lambda yp: logic_a_block(yp, spread), exit_x, columns_a)
 
-    # latch B, the logic and latch A from the bottom up
-    logic_y = reach + LATCH_GAP - logic.bottom
-    y_a = logic_y + logic.top + LATCH_GAP + reach
+    # logic B, latch B, latch A and logic A from the bottom up
+    y_a = 2 * max(half.tracks[net]["gate_p"] for net in half.tracks if "gate_p" in half.tracks[net]) + TRACK_GAP
+    logic_b_y = half.bottom - LATCH_GAP - logic_b.top
+    logic_a_y = y_a - half.bottom + LATCH_GAP - logic_a.bottom
     target = top
+    top.insert(pya.CellInstArray(logic_b.cell.cell_index(), pya.Trans(pya.Point(nm(logic_b_x), nm(logic_b_y)))))
     top.insert(pya.CellInstArray(latch_b.cell_index(), pya.Trans()))
-    top.insert(pya.CellInstArray(logic.cell.cell_index(), pya.Trans(pya.Point(nm(logic_x), nm(logic_y)))))
     top.insert(pya.CellInstArray(latch_a.cell_index(), pya.Trans(pya.Trans.M0, 0, nm(y_a))))
+    top.insert(pya.CellInstArray(logic_a.cell.cell_index(), pya.Trans(pya.Point(nm(logic_a_x), nm(logic_a_y)))))
 
-    def terminal(latch, side, net, x):
+    def terminal(latch, net, x):
         """y of a latch half's exit track, with a via onto it at x."""
         _, y = half.terminal(net)
         y = (y_a - y) if latch == "a" else y
         via("via3", x, y)
         return y
 
-    # Inputs: the left halves take inp and the right halves inn in both latches. Each input
-    # leaves on the outermost exit column, away from the set inputs, and crosses the logic on
-    # Metal5, so that the top plates see as little of the logic as possible.
-    for side, net in ((-1, "inp"), (1, "inn")):
-        x = side * exit_x["in"]
-        ends = []
-        for latch in ("b", "a"):
-            y = terminal(latch, side, "in", x)
-            step = 0.6 if latch == "b" else -0.6
-            box("m4", x - 0.2, min(y, y + step) - 0.145, x + 0.2, max(y, y + step) + 0.145)
-            via("via4", x, y + step)
-            ends.append(y + step)
-        box("m5", x - 0.25, ends[0] - 0.25, x + 0.25, ends[1] + 0.25)
-        pin_label("m5", net, x, (ends[0] + ends[1]) / 2)
+    def track_ys(block, block_y, net):
+        return [block_y + y for y in block.tracks[net].values()]
 
-    # set inputs, latch clock and supplies on Metal4 drops into the logic's columns
-    for net, (latches, side, exit_net, x) in drops.items():
-        ys = [logic_y + y for y in logic.tracks[net].values()]
-        for latch in latches:
-            y = terminal(latch, side, exit_net, x)
-            end = min(ys) if y < min(ys) else max(ys)
-            box("m4", x - 0.1, min(y, end) - 0.145, x + 0.1, max(y, end) + 0.145)
+    # inputs linked across the facing gate channels
+    for net in ("inp", "inn"):
+        x, y = ends[net]
+        box("m5", x - 0.15, y - 0.15, x + 0.15, y_a - y + 0.15)
+        pin_label("m5", net, x, y_a / 2)
+
+    # set inputs, latch clock and supplies from the exits into the logic
+    for net, latches, side, exit_net in (("sb_below_b", "b", -1, "sb"), ("sb_above_b", "b", 1, "sb"),
+                                         ("sb_below_a", "a", -1, "sb"), ("sb_above_a", "a", 1, "sb"),
+                                         ("clkb", "ab", 1, "clkb"), ("vdd", "ab", 1, "vdd"),
+                                         ("vss", "ab", 1, "vss")):
+        x = side * exit_x[exit_net]
+        ys = [terminal(latch, exit_net, x) for latch in latches]
+        if "b" in latches:
+            ys.append(max(track_ys(logic_b, logic_b_y, net)))
+        if "a" in latches and net in logic_a.tracks:
+            ys.append(min(track_ys(logic_a, logic_a_y, net)))
+        box("m4", x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
+
+    # flags and clear between the two logic blocks
+    for net in ("clrb", "q_ua", "q_da"):
+        x = shared[net]
+        low, high = max(track_ys(logic_b, logic_b_y, net)), min(track_ys(logic_a, logic_a_y, net))
+        box("m4", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
 
     # logic ports on their tracks
-    for net in PORTS:
-        if net in logic.channels_of:
-            channel = Block.exit_channel(logic.channels_of[net])
-            left, right = logic.plan_[channel][0][net]
-            pin_label("m3", net, logic_x + (left + right) / 2, logic_y + logic.y(channel, net))
-    return logic_width
+    labelled = set()
+    for block, block_x, block_y in ((logic_b, logic_b_x, logic_b_y), (logic_a, logic_a_x, logic_a_y)):
+        for net in PORTS:
+            if net in block.channels_of and net not in labelled:
+                labelled.add(net)
+                channel = Block.exit_channel(block.channels_of[net])
+                left, right = block.plan_[channel][0][net]
+                pin_label("m3", net, block_x + (left + right) / 2, block_y + block.y(channel, net))
+    return logic_b.width
 
 
 width = build()
