@@ -519,14 +519,14 @@ def input_straps(half):
     lower, upper = strap_levels(half)
     ends = {}
     for net, sign in (("inn", 1), ("inp", -1)):
-        own = [sign * pin.x for pin in half.overhead if pin.net == "in"]
-        for x, y in [(sign * pin.x, pin.y) for pin in half.overhead if pin.net == "in"]:
+        own = [(sign * pin.x, pin.y) for pin in half.overhead if pin.net == "in"]
+        for x, y in own:
             via("via2", x, y)
             via("via3", x, y)
-            box("m2", x - 0.145, y - 0.145, x + 0.145, y + 0.36)
-            box("m4", x - 0.145, y - 0.145, x + 0.145, y + 0.36)
+            box("m2", x - 0.145, y - 0.145, x + 0.145, y + 0.36)      # 0.5 um tall for M2.d
+            box("m4", x - 0.145, y - 0.145, x + 0.145, y + 0.36)      # and M4.d
             via("via4", x, y)
-        outer = sign * (max(sign * x for x in own) + 0.6)
+        outer = sign * (max(sign * x for x, _ in own) + 0.6)
         inner = sign * 0.5
         box("m5", min(outer, inner) - 0.15, lower - 0.15, max(outer, inner) + 0.15, lower + 0.15)
         ends[net] = (outer, lower)
@@ -585,7 +585,7 @@ def pin_label(metal, net, x, y):
 
 
 # ----------------------------------------------------------------- top
-def logic_cell(name, placer, exit_x, fixed):
+def logic_cell(name, placer, fixed):
     """A logic block centred on the axis, its columns given in top-cell x."""
     global target
     target = scratch = layout.create_cell(name + "_sizing")
@@ -627,8 +627,8 @@ def build():
     narrow = logic_a_block(20.0)
     layout.delete_cell(scratch.cell_index())
     spread = max(0.0, 2 * exit_x["sb"] - narrow)
-    logic_b, logic_b_x = logic_cell("logic_b", logic_b_block, exit_x, columns_b)
-    logic_a, logic_a_x = logic_cell("logic_a", lambda yp: logic_a_block(yp, spread), exit_x, columns_a)
+    logic_b, logic_b_x = logic_cell("logic_b", logic_b_block, columns_b)
+    logic_a, logic_a_x = logic_cell("logic_a", lambda yp: logic_a_block(yp, spread), columns_a)
 
     # logic B, latch B, latch A and logic A from the bottom up
     y_a = 2 * max(half.tracks[net]["gate_p"] for net in half.tracks if "gate_p" in half.tracks[net]) + TRACK_GAP

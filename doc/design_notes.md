@@ -559,6 +559,54 @@ and the wired set inputs and flags add about 1 ns, so the margin of the
 decision row must be recovered together with the input wiring before the key
 is set.
 
+**Input pairs moved to the axis.** The third drawing stacks, from the bottom
+up, the logic under latch B, latch B, latch A and latch A's set-reset latches.
+The latches are mirror images about the axis between their PMOS rows, so the
+two input pairs face each other across it. Each input is joined by Metal5
+straps along its gate taps and by one Metal5 link between the latches. In each
+half the own input takes the strap on the taps and the other side's input a
+strap 2 um above them, and the two inputs swap levels at the axis, where inn
+passes under inp on Metal4. The clock gating, clear and agreement gates lie
+under latch B between its set-reset latches. Latch A's set-reset latches lie
+above it, spread so that each set input comes down under its exit. The clear,
+the latch clock and the flags q_da and q_ua run between the two logic blocks
+on Metal4 columns outside the latches, and two free column slots separate each
+set-input exit from the supply columns.
+
+The wiring of the capacitance-only extraction is compared below (`signoff run
+signoff/level_detector.toml`, second drawing and third drawing).
+
+| Net | Second drawing | Third drawing |
+|---|---|---|
+| inp, inn | 20.4, 21.7 fF | 10.4, 10.7 fF |
+| inp to inn | 4.1 fF | 2.2 fF |
+| inp, inn to clkb | 3.0, 3.1 fF | 0.7, 0.7 fF |
+| integration nodes | 10.8 to 11.0 fF | 10.8 to 11.0 fF |
+| output nodes | 13.5 to 13.7 fF | 13.5 to 13.7 fF |
+| set inputs | 10.7 to 16.5 fF | 9.2 to 11.6 fF |
+
+Of what remains on an input, 3.2 fF is to vdd, 2.0 fF to vss and 1.7 fF to the
+two tails. A strap pitch of 2.5 or 3 um instead of 2 um cut the coupling
+between the inputs by only 0.3 to 0.4 fF and raised their coupling to clkb by
+0.1 to 0.3 fF. The integration and output nodes are unchanged, because the
+latch halves are not redrawn, and a mid-channel pitch of 0.8 or 1.2 um instead
+of 1.0 um added 0.1 to 0.4 fF to them. The ramp deck at tt gives thresholds of
+1.46 and -1.29 mV (0.67 and -2.09 mV on the second drawing) and a window of
+2.76 mV, so the common shift of both thresholds noted above came with the old
+input and set-input routing.
+
+**Window narrowed by unequal input straps.** The first strap arrangement gave
+inn the strap on the taps in latch B and inp in latch A, so that the two inputs
+carried the same wiring. Within each latch one input then put 0.03 fF more onto
+its own integration node and 0.025 fF more onto an output node than the other.
+Latch B's threshold moved by 0.4 mV, and the window at tt fell to 2.35 mV,
+under the 2.6 mV of window_alone. Each half now takes its own input on the
+lower strap, so that every latch is a mirror image again.
+
+**Stacked via pads under the minimum area.** Via2 and Via3 stacked on a gate
+tap left 0.29 um square pads on Metal2 and Metal4, under the 0.144 um2 of M2.d
+and M4.d. These pads are 0.5 um tall.
+
 ## 9 Step enables
 
 **An enable could capture the previous decision.** At slow, 1.0 V, -20 C the
