@@ -588,12 +588,38 @@ signoff/level_detector.toml`, second drawing and third drawing).
 Of what remains on an input, 3.2 fF is to vdd, 2.0 fF to vss and 1.7 fF to the
 two tails. A strap pitch of 2.5 or 3 um instead of 2 um cut the coupling
 between the inputs by only 0.3 to 0.4 fF and raised their coupling to clkb by
-0.1 to 0.3 fF. The integration and output nodes are unchanged, because the
-latch halves are not redrawn, and a mid-channel pitch of 0.8 or 1.2 um instead
-of 1.0 um added 0.1 to 0.4 fF to them. The ramp deck at tt gives thresholds of
-1.46 and -1.29 mV (0.67 and -2.09 mV on the second drawing) and a window of
-2.76 mV, so the common shift of both thresholds noted above came with the old
-input and set-input routing.
+0.1 to 0.3 fF.
+
+The integration and output nodes are unchanged, because the latch halves are
+not redrawn. A mid-channel pitch of 0.8 or 1.2 um instead of 1.0 um added 0.1
+to 0.4 fF to them. Counting the tracks of the channel under the PMOS row from that
+row, so that the integration node, which has four of its five pins in the row,
+takes the track next to it, took 1.25 fF from each integration node and
+0.25 fF from each output node, and matched the left and right nodes of each
+latch within 0.07 fF (0.12 to 0.2 fF as drawn). It is not drawn, because on the
+front end it narrowed the window at slow and cost reach for 0.04 ns of decision
+time. The windows and the front-end figures of both versions are given below.
+The ramp deck is run on the extracted detector alone, and the other rows with
+the layout key set in signoff/sicora.toml for these runs only (`signoff sim
+signoff/sicora.toml BENCH`, no mismatch, window thresholds in 0.4 mV steps).
+
+| Figure | As drawn | Tracks counted from the PMOS row | Schematic |
+|---|---|---|---|
+| ramp deck window, tt | 2.76 mV | 3.57 mV | |
+| ramp deck window, slow | 2.65 mV | 3.06 mV | |
+| ramp deck window, fast | 3.57 mV | 3.98 mV | |
+| decision_time, slow, -20 C | 3.82 ns | 3.78 ns | 2.27 ns |
+| decision_time, slow, 85 C | 3.64 ns | 3.62 ns | 2.16 ns |
+| window_nominal, slow | 3.58 mV | 3.18 mV | 3.59 mV |
+| reach, fast | 0.8722 V | 0.8713 V | 0.8751 V |
+
+As drawn, every row above is met with the layout key set, and the converter
+gave 12 good conversions at fast with a largest error of 0.77 LSB. The reach
+at fast lost 2.9 mV to the drawn detector, less than the 4.2 mV that 0.33 mV
+per fF gives for 10.4 to 10.7 fF a plate with the 2.2 fF between the inputs
+counted twice. The decision keeps only
+0.18 ns of margin, because the output nodes still carry 13.5 fF. The reach at
+tt and slow and the other benches have not been run with the key.
 
 **Window narrowed by unequal input straps.** The first strap arrangement gave
 inn the strap on the taps in latch B and inp in latch A, so that the two inputs
