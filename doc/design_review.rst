@@ -184,7 +184,9 @@ runs of one bench.
      - serious
      - One shared inverted clock, per-cycle read registers, one clock gate on
        the output register.
-     - power at tt prints the logic part (68.4 uW) and the total
+     - power at tt prints each block's part: logic 70.1 uW, 271.8 uW in
+       all with the scaled driver and the resized pump (sim, schematic, run
+       pre_power_tt)
    * - R4
      - The window width spread with a sigma of 3.4 and 3.9 mV, about 2.5 mV
        of offset a latch against 1.5 mV planned.
@@ -249,8 +251,13 @@ runs of one bench.
      - minor
      - The schematics of the detector, the driver, the boost pump and the
        sampling switch are now edited sources, and their generators are
-       gone. No bench has become a plain deck yet.
-     - not covered by a run
+       gone. The startup, stress, power, dac_settle and sfdr benches are
+       plain ngspice decks with post scripts; only sfdr's track waveform is
+       typed out, by benches/sfdr_track.py.
+     - each deck paired with the Python bench it replaced, with the same
+       figures: startup at tt, slow and fast, stress at fast, power at tt,
+       dac_settle at slow and fast, sfdr at slow, 85 C (sim, schematic,
+       runs old_* and new_*); all five in the sign-off
    * - 15
      - A new decision of the same sign as the stale one lands inside the
        clear pulse, so the held output never falls and the arming latch never

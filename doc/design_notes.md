@@ -423,6 +423,20 @@ rail rises above 1.7 vdd in 196.2 ns at tt, 268.1 ns at slow and 179.5 ns at
 fast, with a ripple of 36.2, 35.4 and 43.8 mV against the 50 mV budget
 (startup at each corner, sim, schematic, runs pump_startup_*).
 
+**Operating point lost with the smaller pump.** With the reservoir's MOS
+capacitors gone, the stress deck found no operating point at ss, 1.0 V, -20 C
+and the window deck none at ss, 1.0 V, 85 C (crossings runs ss_1v0_m20_stress
+and ss_1v0_85_window); ngspice named the pump's isolation diode both times.
+The pump's cross-coupled flying-capacitor tops and the switch wells float in
+the operating point of a deck that starts from a charged rail. The stress,
+sfdr and detector decks now preset the tops in the clock-low state (ta at the
+rail, tb at vdd), and the detector decks also preset the wells at their
+inputs, as the stress deck did. The stress deck then gave 1.419 V at slow
+and 1.614 V at fast (runs stress2_*), the window 3.585 mV at slow, 85 C (run
+winW_slow85). The windows at tt, slow and fast moved by at most 2 uV (runs
+winW_*), and the stress figure at fast and the sfdr figure at slow, 85 C
+(70.09 dB, run sfdrP_slow) did not move.
+
 **Trapezoidal ringing in the stress deck.** With the trapezoidal rule the
 stress deck at fast read 1.81 V on a DAC driver's stack node (nm1 under
 MMA2), where gear gives 1.64 V (run stress_fast_well and a diagnostic copy
