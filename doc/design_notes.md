@@ -652,6 +652,17 @@ counted twice. The decision keeps only
 0.18 ns of margin, because the output nodes still carry 13.5 fF. The reach at
 tt and slow and the other benches have not been run with the key.
 
+**Stale decision cleared late on the drawn detector.** With the layout key
+set, the enable_order bench gave -800.7 ps at slow and 14.4 ps at fast,
+against 384.8 and 352 ps on the schematic (sim, extracted, runs
+ext_enable_order_*). At slow the stale decision of the other sign fell
+70 ps after the next enable and 800 ps after the delayed clock that also arms
+it. The output nodes (13.5 fF) and the wired set inputs (9 to 12 fF) slow the
+clear of up and dn. The same runs gave decision_time 3.85 and 3.64 ns at slow
+and window_nominal 2.78, 3.58 and 2.77 mV at tt, slow and fast (runs
+ext_decision_slow, ext_window_*). The layout key is therefore left out of
+signoff/sicora.toml until the output and set-input wiring is shortened.
+
 **Window narrowed by unequal input straps.** The first strap arrangement gave
 inn the strap on the taps in latch B and inp in latch A, so that the two inputs
 carried the same wiring. Within each latch one input then put 0.03 fF more onto
