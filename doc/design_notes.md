@@ -660,7 +660,9 @@ ext_enable_order_*). At slow the stale decision of the other sign fell
 it. The output nodes (13.5 fF) and the wired set inputs (9 to 12 fF) slow the
 clear of up and dn. The same runs gave decision_time 3.85 and 3.64 ns at slow
 and window_nominal 2.78, 3.58 and 2.77 mV at tt, slow and fast (runs
-ext_decision_slow, ext_window_*). The layout key is therefore left out of
+ext_decision_slow, ext_window_*). After a step the window narrowed to 2.43,
+2.45 and 2.00 mV at tt, slow and fast, under the 2.6 mV of
+step_window_narrow (runs ext_step_window_*). The layout key is therefore left out of
 signoff/sicora.toml until the output and set-input wiring is shortened.
 
 **Window narrowed by unequal input straps.** The first strap arrangement gave
