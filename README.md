@@ -54,82 +54,89 @@ The IP has the ports below.
 ## 3 Results
 
 The figures below come from transistor-level runs of the schematics. The level
-detector is drawn and passes DRC and LVS, and its extracted netlist decides at
-every corner when run alone, but it is not yet used in the converter's benches,
-because its input wiring would take the DAC reach at slow under 0.87 V and its
-decisions at slow come within 0.13 ns of the 4.0 ns row (design notes, section
-8). No figure of the converter comes from an extracted layout. The real-number
-model, the logic bench and the logic flow are not built yet. Each row names its run:
-"sign-off" is the full `signoff run signoff/sicora.toml` of this landing, and
-"sim" a `signoff sim signoff/sicora.toml BENCH --corner C` run of one bench.
-The sign-off rows were made with the previous DAC driver, one size for every
-group. The driver scaled to each group has so far run in dac_settle and
-capture at slow and in convert at tt. In convert at tt (sim) it gave 12 good
-conversions, a largest error of 0.53 LSB after the fit and a reach of 0.873 V,
-with a fit gain of 1.0267 against 1.0190 before. signoff/pending lists every
-open item.
+detector is drawn, passes DRC, LVS and its own row on the extracted netlist,
+and its inputs carry 10.4 and 10.7 fF of wiring. With its extracted netlist in
+the converter the stale decision clears too late for enable_order at slow and
+the window after a step is too narrow (design notes, section 8), so the
+converter's rows are still judged on the schematic detector and no figure of
+the converter comes from an extracted layout. The real-number model, the logic
+bench and the logic flow are not built yet. "Sign-off" in the run column is
+the `signoff run signoff/sicora.toml` of .ci/run on a clean clone of this
+landing (SIGNOFF OPEN, every miss on the pending list), and "sim" a
+`signoff sim signoff/sicora.toml BENCH --corner C` run of one bench, named by
+its run folder. signoff/pending lists every open item.
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
 | good conversions of the twelve inputs | 12 at tt, slow and fast | 12 | convert at each corner, sign-off |
-| largest error after the two-point fit | 0.66 LSB at tt, 0.48 LSB at slow, 0.77 LSB at fast | 1.25 LSB at tt, 1.5 LSB at every corner | convert at each corner, sign-off |
-| DAC reach | 0.880 V at tt, 0.876 V at slow, 0.881 V at fast | at least 0.87 V | convert at each corner, sign-off |
+| largest error after the two-point fit | 0.54 LSB at tt, 0.48 LSB at slow, 0.64 LSB at fast | 1.25 LSB at tt, 1.5 LSB at every corner | convert at each corner, sign-off |
+| DAC reach | 0.8779 V at tt, 0.8779 V at slow, 0.8742 V at fast | at least 0.87 V | convert at each corner, sign-off |
 | valid strobes in the start-up frames | 0 at every corner | 0 | convert at each corner, sign-off |
-| window width, no mismatch | 3.99 mV at tt, 3.59 mV at slow, 4.38 mV at fast | 2.6 to 4.6 mV | window at each corner, sim with no mismatch, after the larger flag gates |
-| window width with mismatch inside -1.75 to 8.75 mV | 45 of 50 at -20 C, 42 of 50 at 85 C (unmet) | 46 of 50, slow | window, 50 samples each, sign-off |
-| slowest decision, 1.75 mV beyond a threshold | 2.27 ns at -20 C, 2.16 ns at 85 C | 4.0 ns, slow | decision, slow, sim after the larger flag gates |
-| SFDR, 1.7 Vpp at 1.015625 MHz | 68.16 dB | at least 66 dB, slow, 85 C | sfdr, slow, 85 C, sim (run sfdr_slow85_final) |
-| boost rail above 1.7 vdd after the first edge | 163.2 ns at tt, 213.5 ns at slow, 158.9 ns at fast | 400 ns | startup at each corner, sim (runs startup_tt_final, startup_slow_final, startup_fast_final) |
-| worst LV device voltage, full-scale step | 1.636 V in a DAC driver, 1.452 V in the switch (every terminal pair, bulk included) | 1.65 V, fast | stress, fast, sim (run stress_fast_final) |
-| total power at 10 MS/s | 327.4 uW | 400 uW at tt (stretch 250 uW, unmet) | power, tt, sign-off |
-| largest DAC step error at the next edge | 0.031 LSB | 0.1 LSB, slow | dac_settle, slow, sim |
-| decision to bottom plate | 0.457 ns | 0.5 ns, slow | dac_settle, slow, sim |
-| late decisions counted but not followed by the plate | 0 | 0, slow | capture, slow, sim |
-| stale decision cleared before the next enable | 397 ps at slow, 356 ps at fast | at least 0 ps, slow and fast | enable_order, sign-off |
-| detector alone, window (extracted layout) | 2.76 mV | 2.6 to 4.6 mV, tt | signoff run signoff/level_detector.toml, extracted |
+| window width, no mismatch | 3.97 mV at tt, 3.58 mV at slow, 3.96 mV at fast | 2.6 to 4.6 mV | window at each corner, sign-off |
+| window width with mismatch inside -1.75 to 8.75 mV | 44 of 50 at -20 C, 39 of 50 at 85 C (unmet) | 46 of 50, slow | window, 50 samples each, sign-off |
+| window at comparison 2 after a step, nearer threshold from zero residue | 1.06 mV at tt, 1.34 mV at slow, 1.82 mV at fast | at least 0 | step_window at each corner, sign-off |
+| window at comparison 2 after a step, farther threshold from zero residue | 2.96 mV at tt, 1.89 mV at slow, 2.10 mV at fast | at most 3.44 mV | step_window at each corner, sign-off |
+| window width after a step | 3.23 to 4.11 mV | 2.6 to 4.6 mV | step_window at each corner, sign-off |
+| slowest decision, 1.75 mV beyond a threshold | 2.30 ns at -20 C, 2.25 ns at 85 C | 4.0 ns, slow | decision, slow, sign-off |
+| SFDR, 1.7 Vpp at 1.015625 MHz | 70.09 dB | at least 66 dB, slow, 85 C | sfdr, slow, 85 C, sign-off |
+| boost rail above 1.7 vdd after the first edge | 196.2 ns at tt, 268.1 ns at slow, 179.5 ns at fast | 400 ns | startup at each corner, sign-off |
+| worst LV device voltage, full-scale step | 1.614 V, drain to bulk of a vref switch (every terminal pair, bulk included) | 1.65 V, fast | stress, fast, sign-off |
+| total power at 10 MS/s | 271.8 uW | 400 uW at tt (stretch 250 uW, unmet) | power, tt, sign-off |
+| largest DAC step error at the next edge | 0.049 LSB | 0.1 LSB, slow | dac_settle, slow, sign-off |
+| decision to bottom plate | 0.452 ns | 0.5 ns, slow | dac_settle, slow, sign-off |
+| late decisions counted but not followed by the plate | 0 | 0, slow | capture, slow, sign-off |
+| stale decision cleared before the next enable | 384.8 ps at slow, 352.0 ps at fast | at least 0 ps, slow and fast | enable_order, sign-off |
+| detector alone, window (extracted layout) | 2.76 mV | 2.6 to 4.6 mV, tt | signoff run signoff/level_detector.toml in .ci/run, extracted |
 
-The twelve test inputs convert as below at tt (convert, tt, schematic, run of
-benches/convert.py at tt). One input LSB is 1.8 V / 512 times the DAC
-attenuation, taken as 0.98. Eight inputs lie a quarter to a half code off a
-DAC level, so the quantization share of the error is exercised. The fit of the
-two end groups gave a gain of 1.0190 and an offset of -0.007 LSB, and the
-largest error was 0.66 LSB (in_m247, a whole level that the fit line places
-0.34 LSB below its code).
+The twelve test inputs convert as below at tt (convert, tt, sign-off). One
+input LSB is 1.8 V / 512 times the DAC attenuation, taken as 0.98. Eight
+inputs lie a quarter to a half code off a DAC level, so the quantization share
+of the error is exercised. The fit of the two end groups gave a gain of 1.0206
+and an offset of -0.133 LSB, and the largest error was 0.54 LSB.
 
 | Input (LSB) | Input (V) | Code | Comparisons |
 |---|---|---|---|
-| -247 | -0.85099 | 10 | 8 |
+| -247 | -0.85099 | 9 | 8 |
 | -175 | -0.60293 | 81 | 8 |
 | -101.3 | -0.34901 | 155 | 8 |
 | -31.7 | -0.10922 | 224 | 4 |
-| -16.4 | -0.05650 | 239 | 8 |
+| -16.4 | -0.05650 | 240 | 5 |
 | 0.45 | 0.00155 | 256 | 1 |
 | 4.35 | 0.01499 | 260 | 7 |
 | 8.6 | 0.02963 | 265 | 8 |
-| 37.5 | 0.12920 | 294 | 8 |
+| 37.5 | 0.12920 | 293 | 8 |
 | 100.25 | 0.34539 | 356 | 7 |
 | 160.5 | 0.55297 | 416 | 4 |
-| 247 | 0.85099 | 502 | 8 |
+| 247 | 0.85099 | 503 | 8 |
 
-The power splits as follows at tt (power, tt, sim, from a 0 V sense source on
-each block's supply in a copy of the top level): control logic 68.4 uW, boost
-pump 113.7 uW, DAC drivers 39.1 uW, level detector 37.1 uW, step enables
-25.7 uW, clock buffers 21.2 uW, output and interface buffers 4.2 uW, sampling
-switches 7.8 uW, reference 13.2 uW, and -2.8 uW into the common-mode source.
-The power bench ran before the detector's set-reset latches and flag gates were
-enlarged, and has not been rerun since.
+The power splits as follows at tt (power, tt, sign-off, from a 0 V sense
+source on each block's supply in the split copy of the top level).
 
-The window with mismatch (row window_yield) is not met. In the sign-off run 45
-of 50 samples at -20 C and 42 of 50 at 85 C lay inside -1.75 to 8.75 mV,
-against 46 needed. The signed width had a mean of 3.83 and 4.26 mV and a
-standard deviation of 2.95 and 3.48 mV (window, slow, schematic with
-mismatch), so each latch's offset sigma is about 2.1 and 2.5 mV. The
-detector-alone offset deck (scripts/detector_offset.py, 30 samples) gave 1.94
-and 1.69 mV at -20 C and 2.30 and 2.22 mV at 85 C for latches A and B. Every
-sample's thresholds were found; the coarse ramp is extended where a threshold
-lies beyond it. Half the tail current and cross pairs of twice the area were
-tried in the same deck and not taken (design notes, section 5), and the window
-bench with mismatch has not been rerun since the flag gates were enlarged.
+| Block | Power (uW) |
+|---|---|
+| control logic | 70.1 |
+| boost pump | 71.9 |
+| level detector | 43.3 |
+| step enables | 27.4 |
+| clock buffers | 21.2 |
+| DAC drivers | 14.9 |
+| reference | 13.8 |
+| sampling switches | 8.2 |
+| output and interface buffers | 4.2 |
+| common-mode source | -2.8 |
+| bench clock source | -0.2 |
+| total | 271.8 |
+
+The window with mismatch (row window_yield) is not met. In the sign-off 44 of
+50 samples at -20 C and 39 of 50 at 85 C lay inside -1.75 to 8.75 mV, against
+46 needed. Taken from the same samples (window, slow, schematic with mismatch),
+the offset sigma of latch A's threshold is 2.29 mV at -20 C and 3.23 mV at
+85 C, and of latch B's 2.08 and 3.10 mV. The signed width has a mean of 3.92
+and 4.91 mV and a sigma of 3.58 and 4.28 mV. Every sample's thresholds were
+found. The detector-alone offset deck (scripts/detector_offset.py, 30 samples)
+gave 1.94 and 1.69 mV at -20 C and 2.30 and 2.22 mV at 85 C for latches A and
+B, so the front end adds to the spread at 85 C; its cause is not yet found.
+The three attempts are listed in signoff/pending.
 
 The corner crossings of the specification's ranges are listed in
 doc/crossings.rst, run by `make crossings` outside CI.
@@ -160,33 +167,35 @@ every failing item stands in signoff/pending, which CI prints.
 
 ## 5 Bench run times
 
-Each bench was timed at one corner on one thread of this machine, with the
-schematics, from the start and end of its command log in a `signoff sim` run
-(several ran at once, so these are CPU minutes of a loaded machine). The last
+Each bench's time is taken from its run folders in the sign-off of .ci/run on
+a clean clone of this landing (build/signoff/sicora/spec), from the first to
+the last file that a run wrote. Every ngspice run uses one thread and eight
+ran at once on 8 cores, so these are CPU minutes of a loaded machine. The last
 column counts the runs of the full sign-off, faults included.
 
 | Bench | Corner | CPU minutes | Runs in the sign-off | CPU minutes in all |
 |---|---|---|---|---|
-| convert | tt | 25.3 (scaled driver, sim) | 3 | about 76 |
-| window (one sample or nominal run) | slow | 1.3 | 103 | about 134 |
-| decision | slow, -20 C | 5.9 | 2 | 11.4 |
-| sfdr | slow, 85 C | 10.0 | 1 | 10.0 |
-| power | tt | 10.4 | 1 | 10.4 |
-| dac_settle | slow | 7.9 (scaled driver, sim) | 1 | 7.9 |
-| capture | slow | 12.9 (scaled driver, sim) | 1 | 12.9 |
-| startup | slow | 2.8 | 3 | 7.6 |
-| stress | fast | 2.5 | 2 (row and fault) | 4.9 |
-| enable_order | slow | 0.5 | 2 | 1.0 |
-| level detector configuration | tt | 0.3 | 1 | 0.3 |
+| convert | tt | 17.0 | 3 | 51.4 |
+| window (one sample or nominal run) | slow | 0.8 | 103 | 80.6 |
+| step_window | tt | 11.6 | 3 | 34.3 |
+| capture | slow | 12.5 | 1 | 12.5 |
+| dac_settle | slow | 9.3 | 1 | 9.3 |
+| power | tt | 8.7 | 1 | 8.7 |
+| decision | slow, -20 C | 4.3 | 2 | 8.4 |
+| sfdr | slow, 85 C | 5.5 | 1 | 5.5 |
+| startup | tt | 1.4 | 3 | 4.5 |
+| stress | fast | 1.4 | 2 (row and fault) | 2.4 |
+| enable_order | slow | 0.4 | 2 | 0.9 |
+| level detector configuration (DRC, LVS, extraction, row, fault) | tt | 0.4 | 1 | 0.4 |
 
-The sum is about 275 CPU minutes, above the aim of 200, so a machine of two
-cores would need over two hours. The decision, sfdr, power, startup and stress
-benches have not been timed again with the scaled driver. The window samples
-are the largest part (1.3 minutes a sample on the held-driver array). The clean-clone CI run
-took 4671 s on 8 cores that other runs of this landing shared (crossings and
-the README's conversion), and its startup runs hit their 5-minute time-out
-there, so it ended in SIGNOFF FAIL on boost_startup alone; the time-out is now
-15 minutes, and the same bench at all three corners took 3.3 minutes. `make convert` (three inputs at tt, after five start-up frames) took 13.6 CPU minutes in this checkout with everything built, on a loaded machine, against the aim of a few minutes.
+The sum is about 219 CPU minutes; the whole .ci/run took 32 min 53 s on 8
+cores with 217 minutes of user time. That is inside the 45 minutes aimed at
+for 8 cores, but above the aim of 200 CPU minutes, so a machine of two cores
+would need about 110 minutes of the 120 that CI allows (pending row
+run_time). The window samples and the three conversions are the largest
+parts. `make convert` (three inputs at tt, after five start-up frames) took
+4 min 47 s in this checkout with everything built, while other simulations
+shared the machine.
 
 ## 6 Files
 
