@@ -194,7 +194,9 @@ runs of one bench.
      - Contributions found by mismatch on one device group at a time; cross
        PMOS and cross NMOS lengthened. The threshold search now extends its
        coarse ramp where a threshold lies beyond it.
-     - window_yield in the sign-off (still unmet, see pending); the
+     - window_yield in the sign-off of .ci/run on a clean clone, still
+       unmet: 44 of 50 at -20 C and 39 of 50 at 85 C, threshold sigmas up
+       to 3.23 mV at 85 C, with three attempts in pending; the
        detector-alone offset deck of scripts/detector_offset.py
    * - R5
      - At fast the inputs beside the early-ending levels ran all eight
