@@ -257,6 +257,19 @@ of common-mode error). The cross pair is back at 0.5/0.5 um against the
 two-finger pull-downs, the monb inverter switches lower and the release pull-up is
 wider. The fourth run gave 0.02 mV.
 
+**Capture stack node below ground at ff, -20 C.** At ff, 1.32 V, -20 C the
+stress bench read 1.694 V from drain to source on ML1 of group 3's driver,
+against the 1.65 V of lv_stress (make crossings, run ff_1v32_m20_stress,
+schematic). ML1, ML2 and ML3 form the capture stack (decision, enable, the
+other state node, from the top). Once the other side has captured, ML3 is off,
+and with the decision input low the two stack nodes float, so the falling
+enable pulls them to -0.41 V through ML2's gate capacitance while the state
+node above stays at 1.28 V. The hi side has the same stack. Putting the
+enable device at the ground end would leave only one drain on the falling
+gate and keep the node under the decision device away from it. It is not
+made yet, because it moves the capture path of every driver and needs the
+capture, dac_settle, stress and convert runs again.
+
 ## 5 Level detector benches
 
 **Operating point failed with trk low.** With the switches open at t = 0 the
@@ -311,6 +324,17 @@ Recentring was worked out as well. Against a width sigma of 3.48 mV at 85 C,
 moving the mean from 4.26 to 3.5 mV raises the share inside the range from
 about 86 to 87%, half a sample in fifty, while the smaller skew would take the
 extracted window under 2.6 mV. The spread, not the centre, sets the yield.
+
+**Window too wide with the passives at wcs.** At tt, 1.2 V, 27 C with res,
+cap and hbt at wcs the nominal window was 4.767 mV against the 4.6 mV of
+window_nominal, with both thresholds one 0.4 mV search step outside those at
+tt; at bcs it was 3.966 mV, as at tt (make crossings, runs tt_wcs_window and
+tt_bcs_window, schematic). The load skew that sets the window is a cap_cmim
+capacitor, which the kit's wcs corner makes 10% larger, while the rest of the
+node is device capacitance, so the skew's share of the node grows. The window
+at tt (3.97 mV) also lies above the 3.2 to 3.8 mV planned for typical. A
+smaller skew would centre it, but it would narrow the window at slow (3.58 mV)
+and after a step (3.23 mV at slow), so it is not changed yet.
 
 ## 6 Boost pump and sampling switches
 
