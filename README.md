@@ -139,7 +139,12 @@ B, so the front end adds to the spread at 85 C; its cause is not yet found.
 The three attempts are listed in signoff/pending.
 
 The corner crossings of the specification's ranges are listed in
-doc/crossings.rst, run by `make crossings` outside CI.
+doc/crossings.rst, run by `make crossings` outside CI on the schematics. Two
+runs miss a row there, both listed in signoff/pending with their causes: the
+worst LV device voltage at ff, 1.32 V, -20 C (1.694 V against 1.65 V) and the
+nominal window at tt with the passives at wcs (4.767 mV against 4.6 mV). The
+two conversions there met their rows but for model_agreement, whose model is
+not built.
 
 ## 4 Use
 

@@ -459,7 +459,9 @@ inputs, as the stress deck did. The stress deck then gave 1.419 V at slow
 and 1.614 V at fast (runs stress2_*), the window 3.585 mV at slow, 85 C (run
 winW_slow85). The windows at tt, slow and fast moved by at most 2 uV (runs
 winW_*), and the stress figure at fast and the sfdr figure at slow, 85 C
-(70.09 dB, run sfdrP_slow) did not move.
+(70.09 dB, run sfdrP_slow) did not move. The crossings run after the
+presets gave 1.419 V at ss, 1.0 V, -20 C and 3.585 mV at ss, 1.0 V, 85 C
+(runs ss_1v0_m20_stress and ss_1v0_85_window).
 
 **Trapezoidal ringing in the stress deck.** With the trapezoidal rule the
 stress deck at fast read 1.81 V on a DAC driver's stack node (nm1 under
