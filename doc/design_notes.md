@@ -266,9 +266,12 @@ and with the decision input low the two stack nodes float, so the falling
 enable pulls them to -0.41 V through ML2's gate capacitance while the state
 node above stays at 1.28 V. The hi side has the same stack. Putting the
 enable device at the ground end would leave only one drain on the falling
-gate and keep the node under the decision device away from it. It is not
-made yet, because it moves the capture path of every driver and needs the
-capture, dac_settle, stress and convert runs again.
+gate and keep the node under the decision device away from it. In a copy of
+the driver netlist with that order (runs stk_*, sim, schematic) the stress
+bench gave 1.619 V at ff, 1.32 V, -20 C and 1.613 V at fast, dac_settle at
+slow 0.441 ns and 0.0487 LSB, capture 0 and enable_order 384.8 ps. The
+schematic is not changed yet, because convert, the full sign-off and the
+crossings have not been run with it.
 
 ## 5 Level detector benches
 
