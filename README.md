@@ -133,9 +133,11 @@ The window with mismatch (row window_yield) is not met. In the sign-off 44 of
 the offset sigma of latch A's threshold is 2.29 mV at -20 C and 3.23 mV at
 85 C, and of latch B's 2.08 and 3.10 mV. The signed width has a mean of 3.92
 and 4.91 mV and a sigma of 3.58 and 4.28 mV. Every sample's thresholds were
-found. The detector-alone offset deck (scripts/detector_offset.py, 30 samples)
-gave 1.94 and 1.69 mV at -20 C and 2.30 and 2.22 mV at 85 C for latches A and
-B, so the front end adds to the spread at 85 C; its cause is not yet found.
+found. The detector-alone offset deck (scripts/detector_offset.py, 30 samples,
+run before the detector's flag gates were enlarged) gave 1.94 and 1.69 mV at
+-20 C and 2.30 and 2.22 mV at 85 C for latches A and B. The front end or the
+larger flag gates thus add to the spread at 85 C, and the cause is not yet
+found.
 The three attempts are listed in signoff/pending.
 
 The corner crossings of the specification's ranges are listed in
