@@ -11,8 +11,6 @@ from sicora import detector, detector_deck                     # noqa: E402
 from sicora.spice import Setup, SimulationError                 # noqa: E402
 
 CELLS        = ["dac_driver", "level_detector", "bootstrap_switch", "boost_pump"]
-COARSE_MV    = [-8.0 + 2.0 * k for k in range(9)]
-FINE_COUNT   = 4
 OVERDRIVE_MV = 1.75
 MISS_MV      = 0.25          # largest error of the sampled overdrive
 
@@ -24,7 +22,7 @@ CASES = [("b_below", "thr_b", -1, "db"), ("b_above", "thr_b", +1, "ub"),
 def main():
     setup = Setup.from_environment(default_corner="tt", cells=CELLS)
     vdd = setup.corner["vdd"]
-    found = detector_deck.search(setup, COARSE_MV, FINE_COUNT)
+    found = detector_deck.search(setup, detector_deck.COARSE_MV, detector_deck.FINE_COUNT)
 
     # Each level is sampled twice and timed on the second, so the track phase
     # starts from the same level and the sampled overdrive lands close.

@@ -11,8 +11,6 @@ from sicora import detector, detector_deck                     # noqa: E402
 from sicora.spice import Setup, SimulationError                 # noqa: E402
 
 CELLS       = ["dac_driver", "level_detector", "bootstrap_switch", "boost_pump"]
-COARSE_MV   = [-8.0 + 2.0 * k for k in range(9)]
-FINE_COUNT  = 4
 
 # The first step moves the residue by 128 levels (0.45 V at the input). The
 # input is divided by the fit gain of the conversions (1.019 at tt), so that
@@ -38,9 +36,9 @@ def main():
     setup = Setup.from_environment(default_corner="tt", cells=CELLS)
     windows = {}
     for name, sign in DIRECTIONS:
-        levels = [sign * STEP_SOURCE_MV + level for level in COARSE_MV]
-        windows[name] = detector_deck.search(setup, levels, FINE_COUNT, "cdac", comparisons=2,
-                                             prefix=f"{name}_")
+        levels = [sign * STEP_SOURCE_MV + level for level in detector_deck.COARSE_MV]
+        windows[name] = detector_deck.search(setup, levels, detector_deck.FINE_COUNT, "cdac",
+                                             comparisons=2, prefix=f"{name}_")
 
     for name, found in windows.items():
         print(f"thr_a_{name}_mv = {found['thr_a'][0]:.4f}")

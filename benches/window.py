@@ -11,8 +11,6 @@ from sicora import detector, detector_deck                     # noqa: E402
 from sicora.spice import Setup, SimulationError                 # noqa: E402
 
 CELLS       = ["boost_pump", "bootstrap_switch", "dac_driver", "level_detector"]
-COARSE_MV   = [-8.0 + 2.0 * k for k in range(9)]
-FINE_COUNT  = 4
 
 # No step moves after sampling here except the shift group, so every other
 # driver is reduced to the devices that hold its plate at vcm.
@@ -21,7 +19,7 @@ ARRAY       = "cdac_held"
 
 def main():
     setup = Setup.from_environment(default_corner="tt", cells=CELLS)
-    result = detector_deck.search(setup, COARSE_MV, FINE_COUNT, ARRAY)
+    result = detector_deck.search(setup, detector_deck.COARSE_MV, detector_deck.FINE_COUNT, ARRAY)
     thr_a, thr_b = result["thr_a"], result["thr_b"]
 
     print(f"thr_a_mv = {thr_a[0]:.4f}")

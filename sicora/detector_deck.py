@@ -20,6 +20,10 @@ RELTOL      = (1e-3, 1e-4)   # first try, then the retry after a stalled time st
 SAMPLE_LEAD = 50e-12         # top plates read this long before the evaluating edge
 EXTENSION_STEPS = 8          # coarse steps added beyond an end of the ramp, at most once a side
 
+# ----------------------------------------------------------------- threshold search
+COARSE_MV   = [-8.0 + 2.0 * k for k in range(9)]
+FINE_COUNT  = 4              # levels across each coarse bracket, 0.4 mV apart
+
 # ----------------------------------------------------------------- levels
 INPUT_CM    = 0.45
 SHIFT_STEP  = 2              # the shift group tracks at vref and moves after sampling
