@@ -3,14 +3,13 @@
 # benches/dac_settle_post.py   DAC settling, switch timing and power figures
 # ---------------------------------------------------------------------------
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sicora import dac  # noqa: E402
-from sicora.spice import SimulationError, read_wrdata  # noqa: E402
+from sicora.spice import SimulationError, corner_levels, read_wrdata, run_folder  # noqa: E402
 
 # ---------------------------------------------------------------- timing of benches/dac_settle.sp (ns)
 T = 1000 / 120
@@ -117,19 +116,10 @@ def measure(time, wave, levels):
     return figures, worst_gap
 
 
-def levels_from_environment():
-    try:
-        return {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("vdd", "vref", "vcm")}
-    except (KeyError, ValueError) as exc:
-        raise SimulationError(f"corner level missing or unreadable: {exc}") from exc
-
-
 def main():
     try:
-        if not os.environ.get("SIGNOFF_DIR"):
-            raise SimulationError("SIGNOFF_DIR not set: run through signoff")
-        levels = levels_from_environment()
-        time, wave = columns(Path(os.environ["SIGNOFF_DIR"]) / "dac_settle.dat")
+        levels = corner_levels()
+        time, wave = columns(run_folder() / "dac_settle.dat")
         figures, worst_gap = measure(time, wave, levels)
     except (SimulationError, dac.MeasurementError) as error:
         print(f"dac_settle failed: {error}", file=sys.stderr)

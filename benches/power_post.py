@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # benches/power_post.py   Source and block power from the power deck
 # ---------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
@@ -57,23 +56,10 @@ def figures(measured, levels, span):
     return {"total_uw": total, **result}
 
 
-def levels_from_environment():
-    try:
-        return {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("vdd", "vref", "vcm")}
-    except (KeyError, ValueError) as exc:
-        raise PowerError(f"corner level missing or unreadable: {exc}") from exc
-
-
-def run_folder():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise PowerError("SIGNOFF_DIR not set: run through signoff")
-    return Path(os.environ["SIGNOFF_DIR"])
-
-
 def main():
     try:
-        levels = levels_from_environment()
-        measured = spice.read_figures(run_folder() / "power.txt")
+        levels = spice.corner_levels()
+        measured = spice.read_figures(spice.run_folder() / "power.txt")
         start, stop = window()
         result = figures(measured, levels, stop - start)
     except (spice.SimulationError, PowerError) as error:

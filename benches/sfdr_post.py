@@ -3,14 +3,13 @@
 # benches/sfdr_post.py   SFDR and track error of the sfdr deck
 # ---------------------------------------------------------------------------
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sicora import sampling                                   # noqa: E402
-from sicora.spice import SimulationError, read_wrdata         # noqa: E402
+from sicora.spice import SimulationError, read_wrdata, run_folder  # noqa: E402
 
 START   = 5e-9               # first rising clock edge
 LEAD    = 2                  # frames before the first tone sample
@@ -61,9 +60,7 @@ def figures(rows):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise SimulationError("SIGNOFF_DIR is not set")
-    data = Path(os.environ["SIGNOFF_DIR"]) / DATA
+    data = run_folder() / DATA
     if not data.is_file():
         raise SimulationError(f"no waveform {data}")
 

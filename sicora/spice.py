@@ -94,6 +94,21 @@ def workdir() -> Path:
     return path
 
 
+def run_folder() -> Path:
+    """The folder of a deck bench's run, for its post script."""
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise SimulationError("SIGNOFF_DIR not set: run through signoff")
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def corner_levels() -> dict:
+    """vdd, vref and vcm of the run's corner, for a post script."""
+    try:
+        return {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("vdd", "vref", "vcm")}
+    except (KeyError, ValueError) as exc:
+        raise SimulationError(f"corner level missing or unreadable: {exc}") from exc
+
+
 def run(deck: str, name: str, directory: Path | None = None) -> dict:
     """Run one deck in batch mode; return every 'name = value' line it printed."""
     directory = Path(directory or workdir())
