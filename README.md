@@ -196,7 +196,8 @@ column counts the runs of the full sign-off, faults included.
 | level detector configuration (DRC, LVS, extraction, row, fault) | tt | 0.4 | 1 | 0.4 |
 
 The sum is about 219 CPU minutes; the whole .ci/run took 32 min 53 s on 8
-cores with 217 minutes of user time. That is inside the 45 minutes aimed at
+cores with 217 minutes of user time, and a second clean-clone run after a
+tidy-up of the bench scripts took 33 min 10 s with the same figures. That is inside the 45 minutes aimed at
 for 8 cores, but above the aim of 200 CPU minutes, so a machine of two cores
 would need about 110 minutes of the 120 that CI allows (pending row
 run_time). The window samples and the three conversions are the largest
