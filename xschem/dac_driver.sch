@@ -62,21 +62,22 @@ N 500 540 500 510 {lab=nh1}
 C {lab_pin.sym} 500 510 0 0 {name=l13 sig_type=std_logic lab=nh1}
 N 500 600 500 630 {lab=nh2}
 C {lab_pin.sym} 500 630 0 0 {name=l14 sig_type=std_logic lab=nh2}
-N 460 570 420 570 {lab=en}
-C {lab_pin.sym} 420 570 0 0 {name=l15 sig_type=std_logic lab=en}
+N 460 570 420 570 {lab=xl}
+C {lab_pin.sym} 420 570 0 0 {name=l15 sig_type=std_logic lab=xl}
 N 500 570 540 570 {lab=vss}
 C {lab_pin.sym} 540 570 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {step enable} 420 650 0 0 0.15 0.15 {}
+T {blocked once low is held, so the first decision wins} 420 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 570 0 0 {name=MH3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 980 540 980 510 {lab=nh2}
 C {lab_pin.sym} 980 510 0 0 {name=l17 sig_type=std_logic lab=nh2}
 N 980 600 980 630 {lab=vss}
 C {lab_pin.sym} 980 630 0 0 {name=l18 sig_type=std_logic lab=vss}
-N 940 570 900 570 {lab=xl}
-C {lab_pin.sym} 900 570 0 0 {name=l19 sig_type=std_logic lab=xl}
+N 940 570 900 570 {lab=en}
+C {lab_pin.sym} 900 570 0 0 {name=l19 sig_type=std_logic lab=en}
 N 980 570 1020 570 {lab=vss}
 C {lab_pin.sym} 1020 570 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {blocked once low is held, so the first decision wins} 900 650 0 0 0.15 0.15 {}
+T {step enable, at the ground end so that its falling gate
+kicks only nh2, which the on device above holds} 900 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 570 0 0 {name=MHC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1460 540 1460 510 {lab=vdd}
 C {lab_pin.sym} 1460 510 0 0 {name=l21 sig_type=std_logic lab=vdd}
@@ -136,21 +137,22 @@ N 500 1040 500 1010 {lab=nl1}
 C {lab_pin.sym} 500 1010 0 0 {name=l41 sig_type=std_logic lab=nl1}
 N 500 1100 500 1130 {lab=nl2}
 C {lab_pin.sym} 500 1130 0 0 {name=l42 sig_type=std_logic lab=nl2}
-N 460 1070 420 1070 {lab=en}
-C {lab_pin.sym} 420 1070 0 0 {name=l43 sig_type=std_logic lab=en}
+N 460 1070 420 1070 {lab=xh}
+C {lab_pin.sym} 420 1070 0 0 {name=l43 sig_type=std_logic lab=xh}
 N 500 1070 540 1070 {lab=vss}
 C {lab_pin.sym} 540 1070 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {step enable} 420 1150 0 0 0.15 0.15 {}
+T {blocked once high is held, so the first decision wins} 420 1150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1070 0 0 {name=ML3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 980 1040 980 1010 {lab=nl2}
 C {lab_pin.sym} 980 1010 0 0 {name=l45 sig_type=std_logic lab=nl2}
 N 980 1100 980 1130 {lab=vss}
 C {lab_pin.sym} 980 1130 0 0 {name=l46 sig_type=std_logic lab=vss}
-N 940 1070 900 1070 {lab=xh}
-C {lab_pin.sym} 900 1070 0 0 {name=l47 sig_type=std_logic lab=xh}
+N 940 1070 900 1070 {lab=en}
+C {lab_pin.sym} 900 1070 0 0 {name=l47 sig_type=std_logic lab=en}
 N 980 1070 1020 1070 {lab=vss}
 C {lab_pin.sym} 1020 1070 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {blocked once high is held, so the first decision wins} 900 1150 0 0 0.15 0.15 {}
+T {step enable, at the ground end so that its falling gate
+kicks only nl2} 900 1150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1070 0 0 {name=MLC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1460 1040 1460 1010 {lab=vdd}
 C {lab_pin.sym} 1460 1010 0 0 {name=l49 sig_type=std_logic lab=vdd}

@@ -270,8 +270,12 @@ gate and keep the node under the decision device away from it. In a copy of
 the driver netlist with that order (runs stk_*, sim, schematic) the stress
 bench gave 1.619 V at ff, 1.32 V, -20 C and 1.613 V at fast, dac_settle at
 slow 0.441 ns and 0.0487 LSB, capture 0 and enable_order 384.8 ps. The
-schematic is not changed yet, because convert, the full sign-off and the
-crossings have not been run with it.
+schematic now has that order (MH3 and ML3 take the enable, MH2 and ML2 the
+other state node). On it the same benches gave the same figures (runs
+stk2_stress_fast 1.613 V, stk2_dac_settle_slow, stk2_capture_slow,
+stk2_enable_order_slow), convert at tt gave 12 good conversions and 0.536 LSB
+(run stk2_convert_tt), and make crossings gave 1.619 V at ff, 1.32 V, -20 C
+(run ff_1v32_m20_stress), all on the schematic.
 
 ## 5 Level detector benches
 
