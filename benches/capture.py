@@ -19,10 +19,13 @@ RAMP       = 5
 CYCLES     = 3
 FRAME      = CYCLES * T
 FLOP_DELAY = 0.35
-CLEAR      = 0.15
+
+# The detector clears its held decision 1.60 ns after clk_core falls at slow
+# (run clr_enable_order_slow, schematic), so the sweep stops short of that.
+CLEAR      = 1.60
 
 # ---------------------------------------------------------------- sweeps (ns from the falling edge)
-COARSE     = [-1.0 + 0.1 * index for index in range(36)]
+COARSE     = [-1.0 + 0.1 * index for index in range(25)]
 FINE_STEP  = 0.01
 FINE_SPAN  = 10
 
@@ -52,7 +55,7 @@ def sources(arrivals):
     for frame, offset in enumerate(arrivals):
         trk += [(rising(frame, 0) + FLOP_DELAY, 1), (falling(frame, 0) + FLOP_DELAY, 0)]
         select += [(falling(frame, 0) + FLOP_DELAY, 1), (falling(frame, 1) + FLOP_DELAY, 0)]
-        up += [(falling(frame, 1) + offset, 1), (rising(frame, 2) + CLEAR, 0)]
+        up += [(falling(frame, 1) + offset, 1), (falling(frame, 1) + CLEAR, 0)]
     return trk, select, up
 
 

@@ -56,16 +56,17 @@ xbsel7 sel7 sel7_in vddl 0 sg13g2_buf_1
 * ---------------------------------------------------------------- decisions
 * Frame 0 decides the MSB alone, 3.9 ns after its rising edge. Frame 1 takes
 * eight decisions 2.5 ns after their edges, once the enable has risen, so the
-* move delay counts from the decision alone. Each clears 0.15 ns after the next edge.
+* move delay counts from the decision alone. Each clears 1.60 ns after the
+* falling edge, where the detector clears it at slow (run clr_enable_order_slow).
 * Detector output stages (inverter 2u/4u) and the logic's input buffers follow.
-vup  up_src 0 pwl(0 0 312.2333n 0 312.3333n {vdd} 316.8167n {vdd} 316.9167n 0 410.8333n 0 410.9333n {vdd} 416.8167n {vdd} 416.9167n 0 427.5000n 0 427.6000n {vdd} 433.4833n {vdd} 433.5833n 0 435.8333n 0 435.9333n {vdd} 441.8167n {vdd} 441.9167n 0 460.8333n 0 460.9333n {vdd} 466.8167n {vdd} 466.9167n 0)
+vup  up_src 0 pwl(0.0000n 0 312.2333n 0 312.3333n {vdd} 314.1000n {vdd} 314.2000n 0 410.8333n 0 410.9333n {vdd} 414.1000n {vdd} 414.2000n 0 427.5000n 0 427.6000n {vdd} 430.7666n {vdd} 430.8666n 0 435.8333n 0 435.9333n {vdd} 439.1000n {vdd} 439.2000n 0 460.8333n 0 460.9333n {vdd} 464.1000n {vdd} 464.2000n 0)
 rup  up_src up_in 50
 xiup up_n up_in vddl 0 sg13g2_inv_1
 xpup up up_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xnup up up_n 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xlup up_logic up vddl 0 sg13g2_buf_1
 
-vdn  dn_src 0 pwl(0 0 419.1667n 0 419.2667n {vdd} 425.1500n {vdd} 425.2500n 0 444.1667n 0 444.2667n {vdd} 450.1500n {vdd} 450.2500n 0 452.5000n 0 452.6000n {vdd} 458.4833n {vdd} 458.5833n 0 469.1667n 0 469.2667n {vdd} 475.1500n {vdd} 475.2500n 0)
+vdn  dn_src 0 pwl(0.0000n 0 419.1667n 0 419.2667n {vdd} 422.4333n {vdd} 422.5333n 0 444.1667n 0 444.2667n {vdd} 447.4333n {vdd} 447.5333n 0 452.5000n 0 452.6000n {vdd} 455.7666n {vdd} 455.8666n 0 469.1667n 0 469.2667n {vdd} 472.4333n {vdd} 472.5333n 0)
 rdn  dn_src dn_in 50
 xidn dn_n dn_in vddl 0 sg13g2_inv_1
 xpdn dn dn_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1

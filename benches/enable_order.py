@@ -24,9 +24,11 @@ FLOP_DELAY = 0.35
 TOP_CM     = 0.34
 LEVEL      = 0.3
 # residue of comparisons 1 to 6 (V, differential): each large one decides at
-# once, so the new decision follows the clear as closely as it can; at 0.85 V a
-# decision of the same sign lands inside the clear and its output never falls
+# once, so the new decision follows the edge as closely as it can
 RESIDUES   = [-0.05, 0.2, -0.2, -0.2, -0.85, 0.85]
+
+# largest hold of sg13g2_dfrbpq_1 in the kit's Liberty files (ns)
+FLOP_HOLD  = 0.09
 
 # ---------------------------------------------------------------- loads
 # top plate: the 128 units of one side (20 fF each) as one kit capacitor
@@ -36,7 +38,7 @@ PLATE_SIDE = "40.8e-6"
 DECISION_LOAD = "73f"
 ENABLE_LOAD = "6f"
 
-SAVED = ["clk_core", "up", "dn", "en2", "en3", "en4", "en5", "en6", "xenables.late"]
+SAVED = ["clk_core", "clk_logic", "up", "dn", "up_a", "dn_a", "en1", "en2", "en3", "en4", "en5", "en6"]
 
 # step whose enable is timed, stale decision, new decision
 CASES = [(2, "dn", "up"), (3, "up", "dn"), (4, "dn", "dn"), (5, "dn", "dn"), (6, "dn", "up")]
@@ -141,31 +143,51 @@ def columns(path):
 
 
 def margins(time, wave, vdd):
-    """Margin (ps) of each case, with the enable's delay after clk_core (ps)."""
+    """Per case (ps): enable delay, clear to enable, read hold and decision past its enable."""
     found = {}
     for step, stale, fresh in CASES:
         edge = dac.crossings(time, wave["clk_core"], vdd / 2, True, rising(step) - 1.0, rising(step) + 1.0)
         if len(edge) != 1:
             raise logic.MeasurementError(f"step {step}: no single clock edge")
-        if dac.level_at(time, wave[stale], edge[0] - 0.05) < vdd - LEVEL:
-            raise logic.MeasurementError(f"step {step}: {stale} was not held from the step before")
+        read = falling(step - 1)
+        if dac.level_at(time, wave[stale], read) < vdd - LEVEL:
+            raise logic.MeasurementError(f"step {step}: {stale} was not held at its read edge")
         if dac.level_at(time, wave[fresh], falling(step)) < vdd - LEVEL:
             raise logic.MeasurementError(f"step {step}: the new decision ({fresh}) was not taken")
         rise = dac.crossings(time, wave[f"en{step}"], LEVEL, True, edge[0] - 0.2, falling(step))
         if not rise:
             raise logic.MeasurementError(f"step {step}: the enable never rose")
-        found[f"enable{step}_{stale}_{fresh}_ps"] = (rise[0] - edge[0]) * 1e3
-        if stale == fresh:
-            continue
+        case = f"{step}_{stale}_{fresh}"
+        found[f"enable{case}_ps"] = (rise[0] - edge[0]) * 1e3
 
-        # The enable and the delayed clock that can arm it must both come after
-        # the stale decision of the other sign has fallen.
-        window = (edge[0] - 0.2, falling(step))
-        found[f"margin{step}_{stale}_{fresh}_ps"] = logic.enable_margin(
-            time, wave[stale], wave[f"en{step}"], LEVEL, *window) * 1e3
-        found[f"late{step}_{stale}_{fresh}_ps"] = logic.enable_margin(
-            time, wave[stale], wave["xenables.late"], vdd / 2, *window) * 1e3
+        # clear of the stale decision, from the read edge of its own step
+        span = (read - 1.0, falling(step))
+        found[f"margin{case}_ps"] = logic.enable_margin(
+            time, wave[stale], wave[f"en{step}"], LEVEL, read, falling(step)) * 1e3
+        read_clock = first(time, wave["clk_logic"], vdd / 2, False, span, "read clock")
+        held = first(time, wave[f"{stale}_a"], vdd / 2, False, (read, span[1]), f"{stale}_a")
+        cleared = first(time, wave[stale], vdd / 2, False, (read, span[1]), stale)
+        released = first(time, wave[f"en{step - 1}"], vdd / 2, False, (read, span[1]), f"en{step - 1}")
+        core_read = first(time, wave["clk_core"], vdd / 2, False, span, "clk_core")
+        found[f"hold{case}_ps"] = (held - read_clock - FLOP_HOLD) * 1e3
+        found[f"outlast{case}_ps"] = (cleared - released) * 1e3
+        found[f"clear{case}_ps"] = (cleared - core_read) * 1e3
     return found
+
+
+def first(time, wave, level, rising_edge, span, name):
+    found = dac.crossings(time, wave, level, rising_edge, *span)
+    if not found:
+        raise logic.MeasurementError(f"{name} never {'rises' if rising_edge else 'falls'} "
+                                     f"through {level:.3g} V")
+    return found[0]
+
+
+def worst(found, prefix):
+    values = [value for name, value in found.items() if name.startswith(prefix)]
+    if not values:
+        raise logic.MeasurementError(f"no {prefix} figure")
+    return min(values)
 
 
 def main():
@@ -185,8 +207,14 @@ def main():
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.1f}")
-    worst = min(value for name, value in found.items() if name.startswith(("margin", "late")))
-    print(f"margin_ps = {worst:.1f}")
+    try:
+        summary = {"margin_ps": worst(found, "margin"), "read_hold_ps": worst(found, "hold"),
+                   "outlast_ps": worst(found, "outlast"), "clear_ps": worst(found, "clear")}
+    except logic.MeasurementError as error:
+        print(f"enable order failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in summary.items():
+        print(f"{name} = {value:.1f}")
     return 0
 
 

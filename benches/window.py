@@ -27,6 +27,7 @@ def main():
     print(f"width_mv = {result['width']:.4f}")
     print(f"width_ok = {detector.width_ok(result['width'])}")
     print(f"resolution_mv = {max(thr_a[2] - thr_a[1], thr_b[2] - thr_b[1]):.4f}")
+    print(f"reversals = {result['reversals']}")
 
 
 if __name__ == "__main__":

@@ -18,8 +18,8 @@ CROSS_N     = dict(w="3u", l="0.4u", ng=2)
 RESET       = dict(w="0.5u", l="0.13u", ng=1)
 LOAD_WIDTH  = 1.14
 LOAD_BASE   = 1.145      # MIM.f wants 1.30 um2, just above the 1.14 um square
-LOAD_SKEW   = 1.33
-LOAD_COUNTER = 1.29
+LOAD_SKEW   = 1.32
+LOAD_COUNTER = 1.28
 
 # ----------------------------------------------------------------- layers
 L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), via1=(19, 0), m2=(10, 0), via2=(29, 0),
@@ -284,7 +284,7 @@ def logic_b_block(yp):
     inverter(prow, nrow, "d1", "gclk", "0.3u", "0.5u", "0.5u")
     inverter(prow, nrow, "d2", "d1", "0.3u", "0.5u", "0.5u")
     inverter(prow, nrow, "d3", "d2", "0.3u", "0.5u", "0.5u")
-    nand2(prow, nrow, "clrb", "gclk", "d3", "1u", "1u")
+    nand2(prow, nrow, "clrb", "gn", "d3", "1u", "1u")
     inverter(prow, nrow, "up", "upn", "2u", "4u")
     nand2(prow, nrow, "upn", "q_ua", "q_ub", "1u", "1u")
     set_reset(prow, nrow, "ub", "sb_above_b", outward=True)

@@ -30,6 +30,10 @@ SOURCE_OHMS = 1000
 RAMP_MV     = 10.0
 STEP_MV     = 0.4
 RELTOL      = (1e-3, 1e-4)   # first try, then the retry after a stalled time step
+
+# At a 0.25 ns ceiling the extracted detector decided up to 3.7 mV the wrong way
+# at reltol 1e-3, so the step is held to 20 ps.
+MAX_STEP    = 20e-12
 OBSERVED    = ("inp", "inn", "ua", "da", "ub", "db")
 
 # ----------------------------------------------------------------- device groups
@@ -148,9 +152,10 @@ def deck(model_header, netlist, vdd, ramp=None, reltol=RELTOL[0]):
         "set num_threads=1",
         f"option method=gear reltol={reltol:g}",
         "save " + " ".join(f"v({node})" for node in OBSERVED),
-        f"tran 20p {stop:.6e} 0 0.25n",
+        f"tran 20p {stop:.6e} 0 {MAX_STEP:g}",
         "rusage time",
         "set wr_singlescale",
+        "set numdgt=15",
         "wrdata ramp.dat " + " ".join(f"v({node})" for node in OBSERVED),
         "echo ramp_done = 1",
         ".endc",
@@ -171,7 +176,8 @@ def thresholds(rows, vdd, count):
     flags = {name: detector.flags_at(times, waves[name], reads, vdd / 2)
              for name in ("ua", "da", "ub", "db")}
     result = detector.window(sampled, flags["ua"], flags["db"])
-    return {"thr_a": result["thr_a"][0], "thr_b": result["thr_b"][0], "width": result["width"]}
+    return {"thr_a": result["thr_a"][0], "thr_b": result["thr_b"][0], "width": result["width"],
+            "reversals": result["reversals"]}
 
 
 def simulate(folder, model_header, netlist, vdd, ramp=None):
@@ -241,6 +247,7 @@ def bench():
     print(f"thr_a_mv = {figures['thr_a']:.4f}")
     print(f"thr_b_mv = {figures['thr_b']:.4f}")
     print(f"width_mv = {figures['width']:.4f}")
+    print(f"reversals = {figures['reversals']}")
 
 
 def main():

@@ -126,10 +126,25 @@ def sides_beyond(levels, above_a, below_b):
 
 
 def window(levels, above_a, below_b):
-    """Thresholds of latch A (from ua) and latch B (from db), and the signed width A - B."""
+    """Thresholds of latch A (from ua) and latch B (from db), the signed width A - B,
+    and the flag reversals of both latches."""
     thr_a = threshold_up(levels, above_a)
     thr_b = threshold_down(levels, below_b)
-    return {"thr_a": thr_a, "thr_b": thr_b, "width": thr_a[0] - thr_b[0]}
+    return {"thr_a": thr_a, "thr_b": thr_b, "width": thr_a[0] - thr_b[0],
+            "reversals": reversals(levels, above_a) + reversals(levels, below_b)}
+
+
+def reversals(levels, flags):
+    """Flag changes beyond the one at the threshold, over the levels in order.
+
+    A latch without memory or noise changes its decision once along a ramp, so any
+    further change shows a decision that depends on the one before.
+    """
+    levels, flags = _sorted(levels, flags)
+    changes = sum(1 for a, b in zip(flags, flags[1:]) if a != b)
+    if changes == 0:
+        raise MeasurementError("flag never changes over the levels")
+    return changes - 1
 
 
 def width_ok(width_mv, low=-1.75, high=8.75):

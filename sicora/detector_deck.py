@@ -210,6 +210,8 @@ def deck(setup, levels, title, data_file, reltol=RELTOL[0], array="cdac", compar
         f"tran 20p {stop_time(count, comparisons):.6e} 0 {MAX_STEP:.3e}",
         "rusage time totiter traniter tranpoints tranaccept tranrejected",
         "set wr_singlescale",
+        # at the default nine digits two points of a stalled time step print alike
+        "set numdgt=15",
         f"wrdata {data_file} " + " ".join(f"v({node})" for node in OBSERVED),
         "echo bench_done = 1",
         ".endc",

@@ -10,14 +10,10 @@
 * ------------------------------------------------------------ arming latch
 * armed is set while clk is high and both decisions are low, and holds through
 * the new decision until clk falls, so an enable never rises while the previous
-* step's decision is still held. A new decision of the same sign can land
-* inside the detector's clear pulse and keep its output high throughout, so the
-* delayed clock (late) arms the latch too, after the slowest clear has passed.
+* step's decision is still held. The detector clears its decisions in the low
+* half-cycle, so the latch is normally armed as clk rises.
 xclear   cleared up      dn      vdd vss sg13g2_nor2_1
-xlate1   late1   clk     vdd     vss     sg13g2_dlygate4sd3_1
-xlate2   late    late1   vdd     vss     sg13g2_dlygate4sd3_1
-xready   ready   cleared late    vdd vss sg13g2_or2_1
-xarmb    armed_b armed   ready   clk vdd vss sg13g2_o21ai_1
+xarmb    armed_b armed   cleared clk vdd vss sg13g2_o21ai_1
 xarm     armed   armed_b vdd     vss sg13g2_inv_2
 
 * ------------------------------------------------------------ enables

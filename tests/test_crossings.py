@@ -60,10 +60,12 @@ def test_verdict_holds_each_row_in_both_directions():
     assert crossings.verdict("startup", {"settle_ns": 399.0}, "") == "rows met"
     assert "boost_startup missed" in crossings.verdict("startup", {"settle_ns": 401.0}, "")
     # window_nominal: 2.6 to 4.6 mV, window_yield: width_ok at least 0.92
-    met = {"width_mv": 3.5, "width_ok": 1}
+    # window_reversals: at most 0
+    met = {"width_mv": 3.5, "width_ok": 1, "reversals": 0}
     assert crossings.verdict("window", met, "") == "rows met"
     assert "window_nominal missed" in crossings.verdict("window", dict(met, width_mv=2.5), "")
     assert "window_nominal missed" in crossings.verdict("window", dict(met, width_mv=4.7), "")
+    assert "window_reversals missed" in crossings.verdict("window", dict(met, reversals=1), "")
 
 
 def test_verdict_of_a_missing_figure_or_failed_run_is_no_pass():

@@ -119,6 +119,32 @@ def test_window_width_is_negative_when_the_thresholds_cross():
     assert detector.window(LEVELS, above_a, below_b)["width"] == pytest.approx(-3.0)
 
 
+def test_reversals_are_zero_for_a_clean_edge():
+    assert detector.reversals(LEVELS, [False, False, True, True, True]) == 0
+    assert detector.reversals(LEVELS, [True, True, True, False, False]) == 0
+
+
+def test_reversals_count_an_alternating_edge_in_any_sample_order():
+    levels = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7]
+    flags = [False, False, True, False, True, False, True, True]
+    assert detector.reversals(levels, flags) == 4
+    order = [5, 2, 7, 0, 3, 6, 1, 4]
+    assert detector.reversals([levels[k] for k in order], [flags[k] for k in order]) == 4
+
+
+def test_window_adds_the_reversals_of_both_latches():
+    above_a = [False, True, False, True, True]
+    below_b = [True, False, False, False, False]
+    assert detector.window(LEVELS, above_a, below_b)["reversals"] == 2
+
+
+def test_reversals_without_an_edge_fail():
+    with pytest.raises(MeasurementError):
+        detector.reversals(LEVELS, [True] * 5)
+    with pytest.raises(MeasurementError):
+        detector.reversals(LEVELS, [True, False])
+
+
 @pytest.mark.parametrize("width, expected", [(-1.75, 1), (8.75, 1), (3.5, 1), (-1.8, 0), (8.8, 0)])
 def test_width_ok_bounds(width, expected):
     assert detector.width_ok(width) == expected

@@ -124,22 +124,29 @@ def test_missing_waveform_fails():
 
 
 def synthetic_steps(enable_order, vdd):
-    """Decisions, enables and the delayed clock of steps 2 to 6, with known edges."""
+    """Decisions, enables and clocks of steps 1 to 6, with known edges (ns)."""
     time = grid(70.0, 0.002)
-    r = {k: enable_order.rising(k) for k in range(2, 8)}
-    wave = {"clk_core": [vdd if (t - enable_order.LEAD) % enable_order.T < enable_order.T / 2
-                         and t >= enable_order.LEAD else 0.0 for t in time]}
-    # dn held from step 1 and cleared 0.9 ns after edge 2; up decided in step 2 and
-    # cleared 0.5 ns after edge 3; dn decided in steps 3 and 4 with a gap after edge
-    # 4, held through step 5 with no gap, cleared 0.7 ns after edge 6; up in step 6
-    wave["dn"] = [vdd if t < r[2] + 0.9 or r[3] + 1.5 < t < r[4] + 0.8 or r[4] + 1.0 < t < r[6] + 0.7
-                  else 0.0 for t in time]
-    wave["up"] = [vdd if r[2] + 1.5 < t < r[3] + 0.5 or r[6] + 1.2 < t else 0.0 for t in time]
-    delays = {2: 1.2, 3: 0.6, 4: 0.95, 5: 1.6, 6: 1.0}
+    r = {k: enable_order.rising(k) for k in range(1, 8)}
+    f = {k: enable_order.falling(k) for k in range(1, 8)}
+
+    def clock(shift):
+        return [vdd if (t - enable_order.LEAD - shift) % enable_order.T < enable_order.T / 2
+                and t >= enable_order.LEAD + shift else 0.0 for t in time]
+
+    def pulses(spans):
+        return [vdd if any(start < t < stop for start, stop in spans) else 0.0 for t in time]
+
+    wave = {"clk_core": clock(0.0), "clk_logic": clock(0.1)}
+    # dn from step 1 cleared 1.0 ns after its read, up from step 2 after 0.6 ns,
+    # dn from steps 3, 4 and 5 after 0.8, 0.9 and 0.7 ns, up decided in step 6
+    wave["dn"] = pulses([(r[1] + 1.5, f[1] + 1.0), (r[3] + 1.5, f[3] + 0.8),
+                         (r[4] + 1.2, f[4] + 0.9), (r[5] + 1.3, f[5] + 0.7)])
+    wave["up"] = pulses([(r[2] + 1.5, f[2] + 0.6), (r[6] + 1.2, f[6] + 1.0)])
+    for name in ("up", "dn"):
+        wave[f"{name}_a"] = [wave[name][max(0, index - 25)] for index in range(len(time))]
+    delays = {1: 1.0, 2: 1.2, 3: 0.6, 4: 0.95, 5: 1.6, 6: 1.0}
     for k, delay in delays.items():
-        wave[f"en{k}"] = [vdd if r[k] + delay < t < r[k] + 4.5 else 0.0 for t in time]
-    wave["xenables.late"] = [vdd if any(r[k] + 1.6 < t < r[k] + 1.6 + enable_order.T / 2 for k in r)
-                             else 0.0 for t in time]
+        wave[f"en{k}"] = pulses([(r[k] + delay, f[k] + (0.7 if k == 1 else 0.5))])
     return time, wave
 
 
@@ -147,14 +154,25 @@ def test_bench_reports_each_case():
     enable_order = bench("enable_order")
     time, wave = synthetic_steps(enable_order, 1.0)
     found = enable_order.margins(time, wave, 1.0)
-    assert found["margin2_dn_up_ps"] == pytest.approx(300, abs=5)
-    assert found["late2_dn_up_ps"] == pytest.approx(700, abs=5)
-    assert found["margin3_up_dn_ps"] == pytest.approx(100, abs=5)
-    assert found["late3_up_dn_ps"] == pytest.approx(1100, abs=5)
-    assert found["margin6_dn_up_ps"] == pytest.approx(300, abs=5)
+    half = enable_order.T / 2 * 1e3
+    assert found["margin2_dn_up_ps"] == pytest.approx(half + 200, abs=5)
+    assert found["margin3_up_dn_ps"] == pytest.approx(half, abs=5)
+    assert found["margin5_dn_dn_ps"] == pytest.approx(half + 700, abs=5)
     assert found["enable2_dn_up_ps"] == pytest.approx(1200, abs=5)
     assert found["enable5_dn_dn_ps"] == pytest.approx(1600, abs=5)
-    assert "margin5_dn_dn_ps" not in found
+    assert found["hold2_dn_up_ps"] == pytest.approx(950 - 90, abs=5)
+    assert found["hold3_up_dn_ps"] == pytest.approx(550 - 90, abs=5)
+    assert found["outlast2_dn_up_ps"] == pytest.approx(300, abs=5)
+    assert found["outlast3_up_dn_ps"] == pytest.approx(100, abs=5)
+    assert found["clear6_dn_up_ps"] == pytest.approx(700, abs=5)
+
+
+def test_worst_case_is_the_smallest_in_either_order():
+    enable_order = bench("enable_order")
+    assert enable_order.worst({"hold2": 300.0, "hold3": -20.0, "outlast2": -500.0}, "hold") == -20.0
+    assert enable_order.worst({"hold3": -20.0, "hold2": 300.0}, "hold") == -20.0
+    with pytest.raises(logic.MeasurementError):
+        enable_order.worst({"margin2": 10.0}, "hold")
 
 
 def test_bench_with_an_enable_that_never_rises_fails():
@@ -165,14 +183,31 @@ def test_bench_with_an_enable_that_never_rises_fails():
         enable_order.margins(time, wave, 1.0)
 
 
-def test_bench_with_an_early_delayed_clock_goes_negative():
+def test_bench_with_an_enable_past_the_clear_goes_negative():
     enable_order = bench("enable_order")
     time, wave = synthetic_steps(enable_order, 1.0)
-    r2 = enable_order.rising(2)
-    wave["xenables.late"] = [1.0 if r2 + 0.4 < t < r2 + 1.6 else level
-                             for t, level in zip(time, wave["xenables.late"])]
+    f2 = enable_order.falling(2)
+    wave["en2"] = [1.0 if level or f2 < t < f2 + 0.9 else 0.0 for t, level in zip(time, wave["en2"])]
     found = enable_order.margins(time, wave, 1.0)
-    assert found["late2_dn_up_ps"] == pytest.approx(-500, abs=5)
+    assert found["outlast3_up_dn_ps"] == pytest.approx(-300, abs=5)
+
+
+def test_bench_with_a_late_clear_goes_negative():
+    enable_order = bench("enable_order")
+    time, wave = synthetic_steps(enable_order, 1.0)
+    r2, r3 = enable_order.rising(2), enable_order.rising(3)
+    wave["up"] = [1.0 if r2 + 1.5 < t < r3 + 4.0 else level for t, level in zip(time, wave["up"])]
+    found = enable_order.margins(time, wave, 1.0)
+    assert found["margin3_up_dn_ps"] == pytest.approx(-3400, abs=5)
+
+
+def test_bench_with_a_decision_that_never_clears_fails():
+    enable_order = bench("enable_order")
+    time, wave = synthetic_steps(enable_order, 1.0)
+    r2, r3 = enable_order.rising(2), enable_order.rising(3)
+    wave["up"] = [1.0 if r2 + 1.5 < t < r3 + 5.0 else level for t, level in zip(time, wave["up"])]
+    with pytest.raises(logic.MeasurementError, match="never falls"):
+        enable_order.margins(time, wave, 1.0)
 
 
 def test_bench_without_the_stale_decision_fails():
