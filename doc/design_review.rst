@@ -302,3 +302,125 @@ switch resistances. The review also worked through, and found sound, the first
 comparison of a frame, disagreement and an undecided latch, the eighth
 comparison, reset in the middle of a frame, a decision just before the read
 edge, and glitches on the arming latch.
+
+4 Clear of the held decisions in the reset half-cycle
+-----------------------------------------------------
+
+A threshold search with 0.1 mV steps showed both latches alternating their
+decision from frame to frame over 0.4 to 0.9 mV beside each threshold (design
+notes, section 5). The set-reset latches were cleared by a pulse that began
+with evaluation and lasted about 0.56 ns at slow, so a flag set in the
+previous comparison fell during integration and kicked the latch output
+through the flag inverter. The clear now starts a delay after the falling
+edge, after the read, and holds the latches cleared until just before the
+next evaluation. That changes the frame timing of the plan, so the change was
+read against the specification before it was drawn, with short decks of the
+detector, the kit flop and the step enables. The cases below came from that
+reading. Runs named "sim" are ``signoff sim`` runs of one bench on the
+schematic, and the figures are those of the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The clear now follows the read edge, the structure of finding 4 with a
+       delay chain between, and d_cosim has no hold time, so convert cannot
+       see a decision that clears before the read flop has taken it.
+     - serious
+     - The three long-channel delay inverters set the hold. The own row
+       read_hold takes the buffered decision's fall less the logic clock's
+       falling edge and the 0.09 ns largest hold of sg13g2_dfrbpq_1 in the
+       kit's Liberty files.
+     - enable_order at fast: read_hold 670 ps (sim, run g_enable_order_fast).
+       The insertion delay of a routed clock tree is not in it, because the
+       flow is not built yet.
+   * - 19
+     - A decision that arrives just before the read is counted by the logic,
+       and a driver must take it before the decision falls. The capture bench
+       held its decision to the next rising edge, longer than the detector
+       now does.
+     - serious
+     - The own row decision_outlasts_enable takes the decision's fall less
+       its step enable's fall. The capture bench clears its decision where
+       the detector does at slow (1.60 ns after the falling edge) and sweeps
+       arrivals up to 1.4 ns after the read edge.
+     - enable_order at slow and fast: 436 and 250 ps; capture at slow:
+       0 mismatches (sim, runs g_enable_order_slow, g_enable_order_fast,
+       c2_capture_slow)
+   * - 20
+     - enable_order required the stale decision to be held 50 ps before the
+       next rising edge and stopped with an error otherwise, and the delayed
+       clock that armed the enables for a same-sign decision (case 15) lost
+       its purpose.
+     - serious
+     - The bench checks the stale decision at its own read edge and times
+       its clear to the next enable, now for same-sign cases too. The
+       delayed-clock path of the arming latch is removed, since every
+       decision has cleared before the next rising edge.
+     - enable_order at slow and fast: 3365 and 3685 ps (sim, runs
+       g_enable_order_slow, g_enable_order_fast)
+   * - 21
+     - A clear released as the tails turn on leaves each set-reset latch
+       transparent for the first 0.1 to 0.4 ns of evaluation, so a latch that
+       regenerates early could still kick or capture a glitch.
+     - moderate
+     - The clear gate takes gn, the gated clock before its two inverters, in
+       place of clkb, so the clear ends before evaluation starts.
+     - window at tt, slow and fast, 0 reversals; decision at slow, -20 C and
+       85 C, 2.22 ns (sim, runs g_window_*, g_decision_slow)
+   * - 22
+     - The link between the alternating flags and the extra window spread at
+       85 C was a hypothesis.
+     - moderate
+     - The window bench prints the flag reversals of its search, held to
+       zero at every corner by the own row window_reversals.
+     - window at tt, slow and fast (sim, runs g_window_*). The 50 samples at
+       each temperature (sim, run g_yield) kept the threshold sigmas of the
+       previous landing, so the memory does not explain the spread at 85 C,
+       which stays open under window_yield.
+   * - 23
+     - The window after a step was centred with the old clear falling inside
+       the next integration, so both thresholds can move.
+     - moderate
+     - The load skew was retuned with the new clear (integration node
+       1.14 x 1.32 um, output node 1.14 x 1.28 um).
+     - window and step_window at tt, slow and fast (sim, runs g_window_*,
+       g_step_window_*)
+   * - 24
+     - The decisions now fall while the plates settle, and their edges reach
+       the gates of all fourteen drivers. dac_settle cleared its decisions
+       after the next edge.
+     - moderate
+     - dac_settle clears each decision 1.60 ns after the falling edge, where
+       the detector clears it at slow.
+     - dac_settle at slow: 0.0488 LSB, dac_move 0.474 ns (sim, run
+       c2_dac_settle_slow)
+   * - 25
+     - The drawn detector changes the nets of the clear gate.
+     - moderate
+     - The layout script takes the same gate net, and the ramp of the
+       layout's own row runs at a 20 ps step ceiling (case 26).
+     - level_detector configuration: DRC, LVS, window_alone 3.18 mV and
+       ramp_reversals 0 on the extracted netlist
+   * - 26
+     - At the 0.25 ns step ceiling and reltol 1e-3 of its ramp, the extracted
+       detector decided up to 3.7 mV the wrong way, both before and after the
+       clear was moved, while the schematic did not.
+     - serious
+     - The ramp of the layout's own row is held to a 20 ps step. The window
+       bench keeps its 0.25 ns ceiling, because on the schematic front end a
+       20 ps ceiling moved no threshold by more than 0.3 uV.
+     - ramp on the extracted detector with both ceilings (design notes,
+       section 8); window at tt, slow and fast paired with a 20 ps copy
+       (sim, runs g_window_* and gs_window_*)
+
+The reading also worked through, and found sound, early termination with the
+latch clock gated off (the flags stay cleared), reset and startup (cmp_en is
+low, so the flags are held cleared), the eighth comparison and valid, the
+decision time measured from a cleared output, and power.

@@ -32,8 +32,12 @@ logic and the analog blocks passes through a kit standard cell.
 
 The step enables are formed in the top level (spice/step_enables.spice). Each
 is the AND of the logic's step select, clk and an arming latch that is set once
-both held decisions have cleared, or once the delayed clock shows that the
-slowest clear has passed. A delay cell holds each enable past the read edge.
+both held decisions have cleared. A delay cell holds each enable past the read
+edge. The detector holds each decision from evaluation until a delay chain
+after the falling edge, which gives the logic's read its hold, and keeps its
+set-reset latches cleared from then until just before the next evaluation. So
+no held decision changes while a latch integrates, and every decision has
+cleared before the next step enable rises.
 
 ## 2 Ports
 
@@ -56,10 +60,10 @@ The IP has the ports below.
 The figures below come from transistor-level runs of the schematics. The level
 detector is drawn, passes DRC, LVS and its own row on the extracted netlist,
 and its inputs carry 10.4 and 10.7 fF of wiring. With its extracted netlist in
-the converter the stale decision clears too late for enable_order at slow and
-the window after a step is too narrow (design notes, section 8), so the
-converter's rows are still judged on the schematic detector and no figure of
-the converter comes from an extracted layout. The real-number model, the logic
+the converter the front end decides erratically at the time step of the window
+deck (design notes, section 8), so the converter's rows are still judged on
+the schematic detector and no figure of the converter comes from an extracted
+layout. The real-number model, the logic
 bench and the logic flow are not built yet. "Sign-off" in the run column is
 the `signoff run signoff/sicora.toml` of .ci/run on a clean clone of this
 landing (SIGNOFF OPEN, every miss on the pending list), and "sim" a
@@ -127,26 +131,28 @@ source on each block's supply in the split copy of the top level).
 | bench clock source | -0.2 |
 | total | 271.8 |
 
-The window with mismatch (row window_yield) is not met. In the sign-off 44 of
-50 samples at -20 C and 39 of 50 at 85 C lay inside -1.75 to 8.75 mV, against
-46 needed. Taken from the same samples (window, slow, schematic with mismatch),
-the offset sigma of latch A's threshold is 2.29 mV at -20 C and 3.23 mV at
-85 C, and of latch B's 2.08 and 3.10 mV. The signed width has a mean of 3.92
-and 4.91 mV and a sigma of 3.58 and 4.28 mV. Every sample's thresholds were
-found. The detector-alone offset deck (scripts/detector_offset.py, 30 samples,
-run before the detector's flag gates were enlarged) gave 1.94 and 1.69 mV at
--20 C and 2.30 and 2.22 mV at 85 C for latches A and B. The front end or the
-larger flag gates thus add to the spread at 85 C, and the cause is not yet
-found.
-The three attempts are listed in signoff/pending.
+The window with mismatch (row window_yield) is not met. In a run of the 50
+samples at each temperature (window, slow, schematic with mismatch, sim, run
+g_yield) 43 of 49 samples at -20 C and 41 of 50 at 85 C lay inside -1.75 to
+8.75 mV, against 46 needed. One sample at -20 C stopped on duplicate time
+points, which the detector decks now avoid. Taken from the same samples, the
+offset sigma of latch A's threshold is 2.33 mV at -20 C and 3.21 mV at 85 C,
+and of latch B's 2.05 and 2.89 mV. The signed width has a mean of 3.71 and
+4.31 mV and a sigma of 3.55 and 4.25 mV. The detector-alone offset deck
+(scripts/detector_offset.py, 30 samples, run before the detector's flag gates
+were enlarged) gave 1.94 and 1.69 mV at -20 C and 2.30 and 2.22 mV at 85 C for
+latches A and B. The front end thus adds to the spread at 85 C. Removing the
+detector's decision memory (design notes, section 5) did not change it, and
+the cause is not yet found. The attempts are listed in signoff/pending.
 
 The corner crossings of the specification's ranges are listed in
-doc/crossings.rst, run by `make crossings` outside CI on the schematics. Two
-runs miss a row there, both listed in signoff/pending with their causes: the
-worst LV device voltage at ff, 1.32 V, -20 C (1.694 V against 1.65 V) and the
-nominal window at tt with the passives at wcs (4.767 mV against 4.6 mV). The
-two conversions there met their rows but for model_agreement, whose model is
-not built.
+doc/crossings.rst, run by `make crossings` outside CI on the schematics. Every
+block's shortest bench met its rows at every crossing, among them the worst LV
+device voltage at ff, 1.32 V, -20 C (1.619 V against 1.65 V) and the nominal
+window at tt with the passives at wcs (4.369 mV against 4.6 mV).
+The conversion at ff, 1.0 V, 85 C and the earlier on-level input set at fast
+both gave 12 good conversions (0.51 LSB each) and met their rows but for
+model_agreement, whose model is not built.
 
 ## 4 Use
 

@@ -334,14 +334,44 @@ extracted window under 2.6 mV. The spread, not the centre, sets the yield.
 
 **Window too wide with the passives at wcs.** At tt, 1.2 V, 27 C with res,
 cap and hbt at wcs the nominal window was 4.767 mV against the 4.6 mV of
-window_nominal, with both thresholds one 0.4 mV search step outside those at
-tt; at bcs it was 3.966 mV, as at tt (make crossings, runs tt_wcs_window and
-tt_bcs_window, schematic). The load skew that sets the window is a cap_cmim
-capacitor, which the kit's wcs corner makes 10% larger, while the rest of the
-node is device capacitance, so the skew's share of the node grows. The window
-at tt (3.97 mV) also lies above the 3.2 to 3.8 mV planned for typical. A
-smaller skew would centre it, but it would narrow the window at slow (3.58 mV)
-and after a step (3.23 mV at slow), so it is not changed yet.
+window_nominal (make crossings, run tt_wcs_window, schematic). A search with
+0.1 mV steps (sim, runs wfine_*) gave 4.25 mV at tt, 3.32 mV at slow,
+4.72 mV at fast and 4.92 mV at wcs, where the bench's 0.4 mV steps had read
+3.97, 3.58, 3.96 and 4.77 mV. So the miss at wcs was also a miss at fast,
+which the coarser steps hid. Most of the gap came from decision memory (the
+next note). With the clear moved the fine search gave 4.06 mV at tt, 3.22 mV
+at slow, 4.25 mV at fast and 4.45 mV at wcs (sim, runs wfine_* of the clear
+change). The load skew was then cut from 1.14 x 1.33 um to 1.14 x 1.32 um on
+the integration node and from 1.14 x 1.29 um to 1.14 x 1.28 um on the output
+node, which centres the drawn detector (window_alone 3.18 mV, extracted) and
+keeps the schematic windows inside 2.6 to 4.6 mV at every corner
+(README, section 3).
+
+**Decisions remembered the one before.** In the 0.1 mV search each latch
+alternated its decision from frame to frame over 0.4 to 0.9 mV beside its
+threshold, at reltol 1e-3 and 1e-4 alike (fast, sim, runs wfine_fast and
+diagnostic copies of its deck). The set-reset latches were cleared by a pulse
+from the rising edge, which lasted about 0.56 ns at slow and so covered
+integration. A flag set in the previous comparison fell during integration,
+and the gate-drain capacitance of its set device kicked the flag inverter's
+output and, through that inverter, the latch output. With the set-reset
+latches fed through ideal buffers in a copy of the deck, the alternation was
+gone. In the sign-off's window samples of the previous landing, 13 of 50 at
+85 C and 5 of 50 at -20 C showed a flag that changed more than once along the
+sorted levels. The clear gate now takes gn and the end of the delay chain
+(clrb = NAND(gn, d3)), so the set-reset latches clear a chain delay after the
+falling edge and are released before the next evaluation starts. The window
+search prints its flag reversals, held at zero by the own row
+window_reversals. The memory was not the cause of the wider spread at 85 C.
+With the clear moved, 50 samples at slow gave threshold sigmas of 2.33 and
+2.05 mV at -20 C and 3.21 and 2.89 mV at 85 C for latches A and B, as before,
+and 4 samples at 85 C and 1 at -20 C still showed one or two reversals (sim,
+run g_yield, schematic with mismatch).
+
+**Duplicate time points in a window sample.** One mismatch sample at slow,
+-20 C stopped with "time axis not increasing", because a stalled time step
+left points closer than wrdata's nine digits. The detector decks now write
+fifteen digits, and the same deck then read cleanly.
 
 ## 6 Boost pump and sampling switches
 
@@ -710,6 +740,18 @@ lower strap, so that every latch is a mirror image again.
 tap left 0.29 um square pads on Metal2 and Metal4, under the 0.144 um2 of M2.d
 and M4.d. These pads are 0.5 um tall.
 
+**Extracted detector decided the wrong way at a 0.25 ns step.** After the
+clear was moved, window_alone on the extracted detector gave 4.77, 3.59 and
+2.40 mV for three load skews in a row that should have changed it
+monotonically, and both latches decided up to 3.7 mV the wrong way along the
+ramp, sporadically. The ramp ran at reltol 1e-3 with a 0.25 ns ceiling on the
+time step. At reltol 1e-4, or with a 20 ps ceiling, the same netlist changed
+each decision once along the ramp. The ramp now runs with a 20 ps ceiling
+(31 s of CPU against 18 s), and the own row ramp_reversals holds every
+decision to one change. The schematic ramp and the window bench on the
+schematic front end gave the same thresholds at both ceilings, within 0.3 uV
+(sim, runs g_window_* and gs_window_*).
+
 ## 9 Step enables
 
 **An enable could capture the previous decision.** At slow, 1.0 V, -20 C the
@@ -728,3 +770,12 @@ by the clock delayed through two delay cells, which comes 400 ps (slow) and
 365 ps (fast) after the slowest stale decision of the other sign has fallen
 (enable_order, schematic). The bench now holds a same-sign case at 0.85 V and
 fails when an enable never rises.
+
+**The delayed-clock arming is no longer needed.** With the clear in the reset
+half-cycle every decision has cleared 2.5 ns or more before the next rising
+edge, including a same-sign one, so the arming latch is set as clk rises and
+its delayed-clock path is removed. enable_order now times every case from the
+stale decision's clear after its own read edge (3365 ps at slow and 3685 ps at
+fast, sim, runs g_enable_order_*), and its own rows read_hold and
+decision_outlasts_enable hold the read's hold and the decision past its
+enable.
