@@ -192,22 +192,24 @@ def test_bench_with_an_enable_past_the_clear_goes_negative():
     assert found["outlast3_up_dn_ps"] == pytest.approx(-300, abs=5)
 
 
-def test_bench_with_a_late_clear_goes_negative():
-    enable_order = bench("enable_order")
+def up_held_into_step_3(enable_order, after_edge):
+    """Steps whose up from step 2 stays high until after_edge ns past edge 3."""
     time, wave = synthetic_steps(enable_order, 1.0)
     r2, r3 = enable_order.rising(2), enable_order.rising(3)
-    wave["up"] = [1.0 if r2 + 1.5 < t < r3 + 4.0 else level for t, level in zip(time, wave["up"])]
-    found = enable_order.margins(time, wave, 1.0)
+    wave["up"] = [1.0 if r2 + 1.5 < t < r3 + after_edge else level for t, level in zip(time, wave["up"])]
+    return time, wave
+
+
+def test_bench_with_a_late_clear_goes_negative():
+    enable_order = bench("enable_order")
+    found = enable_order.margins(*up_held_into_step_3(enable_order, 4.0), 1.0)
     assert found["margin3_up_dn_ps"] == pytest.approx(-3400, abs=5)
 
 
 def test_bench_with_a_decision_that_never_clears_fails():
     enable_order = bench("enable_order")
-    time, wave = synthetic_steps(enable_order, 1.0)
-    r2, r3 = enable_order.rising(2), enable_order.rising(3)
-    wave["up"] = [1.0 if r2 + 1.5 < t < r3 + 5.0 else level for t, level in zip(time, wave["up"])]
     with pytest.raises(logic.MeasurementError, match="never falls"):
-        enable_order.margins(time, wave, 1.0)
+        enable_order.margins(*up_held_into_step_3(enable_order, 5.0), 1.0)
 
 
 def test_bench_without_the_stale_decision_fails():

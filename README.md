@@ -73,30 +73,33 @@ its run folder. signoff/pending lists every open item.
 | Figure | Result | Limit | Run |
 |---|---|---|---|
 | good conversions of the twelve inputs | 12 at tt, slow and fast | 12 | convert at each corner, sign-off |
-| largest error after the two-point fit | 0.54 LSB at tt, 0.48 LSB at slow, 0.64 LSB at fast | 1.25 LSB at tt, 1.5 LSB at every corner | convert at each corner, sign-off |
-| DAC reach | 0.8779 V at tt, 0.8779 V at slow, 0.8742 V at fast | at least 0.87 V | convert at each corner, sign-off |
+| largest error after the two-point fit | 0.66 LSB at tt, 0.52 LSB at slow, 0.75 LSB at fast | 1.25 LSB at tt, 1.5 LSB at every corner | convert at each corner, sign-off |
+| DAC reach | 0.8789 V at tt, 0.8779 V at slow, 0.8751 V at fast | at least 0.87 V | convert at each corner, sign-off |
 | valid strobes in the start-up frames | 0 at every corner | 0 | convert at each corner, sign-off |
-| window width, no mismatch | 3.97 mV at tt, 3.58 mV at slow, 3.96 mV at fast | 2.6 to 4.6 mV | window at each corner, sign-off |
-| window width with mismatch inside -1.75 to 8.75 mV | 44 of 50 at -20 C, 39 of 50 at 85 C (unmet) | 46 of 50, slow | window, 50 samples each, sign-off |
-| window at comparison 2 after a step, nearer threshold from zero residue | 1.06 mV at tt, 1.34 mV at slow, 1.82 mV at fast | at least 0 | step_window at each corner, sign-off |
-| window at comparison 2 after a step, farther threshold from zero residue | 2.96 mV at tt, 1.89 mV at slow, 2.10 mV at fast | at most 3.44 mV | step_window at each corner, sign-off |
-| window width after a step | 3.23 to 4.11 mV | 2.6 to 4.6 mV | step_window at each corner, sign-off |
-| slowest decision, 1.75 mV beyond a threshold | 2.30 ns at -20 C, 2.25 ns at 85 C | 4.0 ns, slow | decision, slow, sign-off |
+| window width, no mismatch | 3.57 mV at tt, 2.78 mV at slow, 4.36 mV at fast | 2.6 to 4.6 mV | window at each corner, sign-off |
+| flag reversals in the threshold search, no mismatch | 0 at every corner | 0 | window at each corner, sign-off |
+| window width with mismatch inside -1.75 to 8.75 mV | 44 of 50 at -20 C, 41 of 50 at 85 C (unmet) | 46 of 50, slow | window, 50 samples each, sign-off |
+| window at comparison 2 after a step, nearer threshold from zero residue | 1.15 mV at tt, 1.22 mV at slow, 1.19 mV at fast | at least 0 | step_window at each corner, sign-off |
+| window at comparison 2 after a step, farther threshold from zero residue | 2.50 mV at tt, 1.48 mV at slow, 2.75 mV at fast | at most 3.44 mV | step_window at each corner, sign-off |
+| window width after a step | 2.70 to 3.96 mV | 2.6 to 4.6 mV | step_window at each corner, sign-off |
+| slowest decision, 1.75 mV beyond a threshold | 2.22 ns at -20 C, 2.14 ns at 85 C | 4.0 ns, slow | decision, slow, sign-off |
 | SFDR, 1.7 Vpp at 1.015625 MHz | 70.09 dB | at least 66 dB, slow, 85 C | sfdr, slow, 85 C, sign-off |
 | boost rail above 1.7 vdd after the first edge | 196.2 ns at tt, 268.1 ns at slow, 179.5 ns at fast | 400 ns | startup at each corner, sign-off |
-| worst LV device voltage, full-scale step | 1.614 V, drain to bulk of a vref switch (every terminal pair, bulk included) | 1.65 V, fast | stress, fast, sign-off |
-| total power at 10 MS/s | 271.8 uW | 400 uW at tt (stretch 250 uW, unmet) | power, tt, sign-off |
+| worst LV device voltage, full-scale step | 1.613 V, drain to bulk of a vref switch (every terminal pair, bulk included) | 1.65 V, fast | stress, fast, sign-off |
+| total power at 10 MS/s | 257.3 uW | 400 uW at tt (stretch 250 uW, unmet) | power, tt, sign-off |
 | largest DAC step error at the next edge | 0.049 LSB | 0.1 LSB, slow | dac_settle, slow, sign-off |
-| decision to bottom plate | 0.452 ns | 0.5 ns, slow | dac_settle, slow, sign-off |
+| decision to bottom plate | 0.474 ns | 0.5 ns, slow | dac_settle, slow, sign-off |
 | late decisions counted but not followed by the plate | 0 | 0, slow | capture, slow, sign-off |
-| stale decision cleared before the next enable | 384.8 ps at slow, 352.0 ps at fast | at least 0 ps, slow and fast | enable_order, sign-off |
-| detector alone, window (extracted layout) | 2.76 mV | 2.6 to 4.6 mV, tt | signoff run signoff/level_detector.toml in .ci/run, extracted |
+| stale decision cleared before the next enable | 3365 ps at slow, 3685 ps at fast | at least 0 ps, slow and fast | enable_order, sign-off |
+| read hold, less the flop's 0.09 ns | 670 ps | at least 0 ps, fast | enable_order, fast, sign-off |
+| held decision past its step enable | 436 ps at slow, 250 ps at fast | at least 0 ps, slow and fast | enable_order, sign-off |
+| detector alone, window (extracted layout) | 3.18 mV, with no flag reversals | 2.6 to 4.6 mV, tt | signoff run signoff/level_detector.toml in .ci/run, extracted |
 
 The twelve test inputs convert as below at tt (convert, tt, sign-off). One
 input LSB is 1.8 V / 512 times the DAC attenuation, taken as 0.98. Eight
 inputs lie a quarter to a half code off a DAC level, so the quantization share
-of the error is exercised. The fit of the two end groups gave a gain of 1.0206
-and an offset of -0.133 LSB, and the largest error was 0.54 LSB.
+of the error is exercised. The fit of the two end groups gave a gain of 1.0195
+and an offset of -0.132 LSB, and the largest error was 0.66 LSB.
 
 | Input (LSB) | Input (V) | Code | Comparisons |
 |---|---|---|---|
@@ -107,8 +110,8 @@ and an offset of -0.133 LSB, and the largest error was 0.54 LSB.
 | -16.4 | -0.05650 | 240 | 5 |
 | 0.45 | 0.00155 | 256 | 1 |
 | 4.35 | 0.01499 | 260 | 7 |
-| 8.6 | 0.02963 | 265 | 8 |
-| 37.5 | 0.12920 | 293 | 8 |
+| 8.6 | 0.02963 | 264 | 6 |
+| 37.5 | 0.12920 | 294 | 8 |
 | 100.25 | 0.34539 | 356 | 7 |
 | 160.5 | 0.55297 | 416 | 4 |
 | 247 | 0.85099 | 503 | 8 |
@@ -118,32 +121,31 @@ source on each block's supply in the split copy of the top level).
 
 | Block | Power (uW) |
 |---|---|
-| control logic | 70.1 |
-| boost pump | 71.9 |
-| level detector | 43.3 |
-| step enables | 27.4 |
-| clock buffers | 21.2 |
-| DAC drivers | 14.9 |
-| reference | 13.8 |
-| sampling switches | 8.2 |
+| boost pump | 71.4 |
+| control logic | 69.3 |
+| level detector | 44.3 |
+| clock buffers | 20.9 |
+| step enables | 14.9 |
+| reference | 13.6 |
+| DAC drivers | 13.6 |
+| sampling switches | 8.0 |
 | output and interface buffers | 4.2 |
-| common-mode source | -2.8 |
+| common-mode source | -2.9 |
 | bench clock source | -0.2 |
-| total | 271.8 |
+| total | 257.3 |
 
-The window with mismatch (row window_yield) is not met. In a run of the 50
-samples at each temperature (window, slow, schematic with mismatch, sim, run
-g_yield) 43 of 49 samples at -20 C and 41 of 50 at 85 C lay inside -1.75 to
-8.75 mV, against 46 needed. One sample at -20 C stopped on duplicate time
-points, which the detector decks now avoid. Taken from the same samples, the
-offset sigma of latch A's threshold is 2.33 mV at -20 C and 3.21 mV at 85 C,
-and of latch B's 2.05 and 2.89 mV. The signed width has a mean of 3.71 and
-4.31 mV and a sigma of 3.55 and 4.25 mV. The detector-alone offset deck
-(scripts/detector_offset.py, 30 samples, run before the detector's flag gates
-were enlarged) gave 1.94 and 1.69 mV at -20 C and 2.30 and 2.22 mV at 85 C for
-latches A and B. The front end thus adds to the spread at 85 C. Removing the
-detector's decision memory (design notes, section 5) did not change it, and
-the cause is not yet found. The attempts are listed in signoff/pending.
+The window with mismatch (row window_yield) is not met. In the sign-off 44 of
+50 samples at -20 C and 41 of 50 at 85 C lay inside -1.75 to 8.75 mV, against
+46 needed. Taken from the same samples (window, slow, schematic with mismatch),
+the offset sigma of latch A's threshold is 2.30 mV at -20 C and 3.21 mV at
+85 C, and of latch B's 2.06 and 2.89 mV. The signed width has a mean of 3.66
+and 4.31 mV and a sigma of 3.53 and 4.25 mV. Every sample's thresholds were
+found. The detector-alone offset deck (scripts/detector_offset.py, 30 samples,
+run before the detector's flag gates were enlarged) gave 1.94 and 1.69 mV at
+-20 C and 2.30 and 2.22 mV at 85 C for latches A and B. The front end thus
+adds to the spread at 85 C. Removing the detector's decision memory (design
+notes, section 5) did not change it, and the cause is not yet found. The
+attempts are listed in signoff/pending.
 
 The corner crossings of the specification's ranges are listed in
 doc/crossings.rst, run by `make crossings` outside CI on the schematics. Every
@@ -188,28 +190,26 @@ column counts the runs of the full sign-off, faults included.
 
 | Bench | Corner | CPU minutes | Runs in the sign-off | CPU minutes in all |
 |---|---|---|---|---|
-| convert | tt | 17.0 | 3 | 51.4 |
-| window (one sample or nominal run) | slow | 0.8 | 103 | 80.6 |
-| step_window | tt | 11.6 | 3 | 34.3 |
-| capture | slow | 12.5 | 1 | 12.5 |
-| dac_settle | slow | 9.3 | 1 | 9.3 |
-| power | tt | 8.7 | 1 | 8.7 |
-| decision | slow, -20 C | 4.3 | 2 | 8.4 |
-| sfdr | slow, 85 C | 5.5 | 1 | 5.5 |
-| startup | tt | 1.4 | 3 | 4.5 |
-| stress | fast | 1.4 | 2 (row and fault) | 2.4 |
-| enable_order | slow | 0.4 | 2 | 0.9 |
-| level detector configuration (DRC, LVS, extraction, row, fault) | tt | 0.4 | 1 | 0.4 |
+| convert | tt | 14.2 | 3 | 43.5 |
+| window (one sample or nominal run) | slow | 0.8 | 103 | 82.8 |
+| step_window | tt | 9.4 | 3 | 27.9 |
+| capture | slow | 9.8 | 1 | 9.8 |
+| decision | slow, -20 C | 4.6 | 2 | 9.2 |
+| power | tt | 8.0 | 1 | 8.0 |
+| dac_settle | slow | 7.2 | 1 | 7.2 |
+| sfdr | slow, 85 C | 5.7 | 1 | 5.7 |
+| startup | tt | 1.6 | 3 | 5.0 |
+| stress | fast | 1.5 | 2 (row and fault) | 2.6 |
+| enable_order | slow | 0.5 | 2 | 0.9 |
+| level detector configuration (DRC, LVS, extraction, rows, fault) | tt | 0.7 | 1 | 0.7 |
 
-The sum is about 219 CPU minutes; the whole .ci/run took 32 min 53 s on 8
-cores with 217 minutes of user time, and a second clean-clone run after a
-tidy-up of the bench scripts took 33 min 10 s with the same figures. That is inside the 45 minutes aimed at
-for 8 cores, but above the aim of 200 CPU minutes, so a machine of two cores
-would need about 110 minutes of the 120 that CI allows (pending row
-run_time). The window samples and the three conversions are the largest
-parts. `make convert` (three inputs at tt, after five start-up frames) took
-4 min 47 s in this checkout with everything built, while other simulations
-shared the machine.
+The sum is about 203 CPU minutes. The whole .ci/run took 31 min 20 s on 8
+cores with 200 minutes of user time. That is inside the 45 minutes aimed at
+for 8 cores, but at the aim of 200 CPU minutes rather than below it, so a
+machine of two cores would need about 100 minutes of the 120 that CI allows
+(pending row run_time). The window samples and the three conversions are the
+largest parts. `make convert` (three inputs at tt, after five start-up
+frames) took 4 min 33 s on a fresh clone, builds included.
 
 ## 6 Files
 
