@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS      := boost_pump bootstrap_switch dac_driver level_detector
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists cosim synth logic_check logic_power kit_rules convert test crossings clean
+.PHONY: all setup netlists cosim synth logic_check logic logic_power kit_rules convert test crossings clean
 
 all: netlists spice/cdac.spice spice/cdac_held.spice spice/sicora_split.spice cosim synth
 
@@ -56,6 +56,10 @@ build/synth/sar_control.v: rtl/sar_control.sv rtl/clock_gates.sv scripts/synth.y
 # decode check of the RTL and the synthesized netlist in Icarus
 logic_check: synth
 	$(PYTHON) -m pytest -q tests/test_logic.py -k decode
+
+# self-checking bench and reset test of the RTL and the netlist in Icarus
+logic: synth
+	$(PYTHON) benches/logic.py
 
 # power of the synthesized logic alone at tt (several CPU minutes)
 logic_power: synth
