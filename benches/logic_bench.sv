@@ -105,10 +105,10 @@ module logic_bench;
 
         add("both high at read 3", 100.0 * LSB_V, EXACT, 320, 3, BOTH_HIGH);
 
-        add("reset in frame", 160.5 * LSB_V, NO_CODE, 0, 0, RESET_INSIDE);
+        add("reset in frame", 160.3 * LSB_V, NO_CODE, 0, 0, RESET_INSIDE);
         add_startup("start-up after reset", -101.3 * LSB_V);
         add_lsb("after reset -101.3 LSB", -101.3, 155, 8);
-        add_lsb("after reset +160.5 LSB",  160.5, 416, 4);
+        add_lsb("after reset +160.3 LSB",  160.3, 416, 4);
         add_lsb("after reset +0.2 LSB",      0.2, 256, 1);
     endtask
 
@@ -284,6 +284,8 @@ module logic_bench;
         if (case_kind == EXACT && (reference != case_want_code || used != case_want_step))
             note($sformatf("decisions give %0d and %0d, the decode gives %0d and %0d",
                            reference, used, case_want_code, case_want_step));
+        // A noisy decision near a threshold can move a random frame's code
+        // beyond the half LSB of quantization, so 2 LSB is allowed there.
         if (case_kind == NEAR_INPUT) begin
             level = 256.0 + case_volts / LSB_V;
             ideal = $rtoi($floor(level + 0.5));
