@@ -112,7 +112,8 @@ def staircase(levels, frame_list):
 
 
 # ----------------------------------------------------------------- deck
-def deck(setup, levels, title, data_file, reltol=RELTOL[0], array="cdac", comparisons=1):
+def deck(setup, levels, title, data_file, reltol=RELTOL[0], array="cdac", comparisons=1,
+         moving_step=None):
     """Detector on its DAC, sampled through both switches; one level a frame.
 
     With one comparison the step enables stay low, so the array holds each sample
@@ -121,6 +122,10 @@ def deck(setup, levels, title, data_file, reltol=RELTOL[0], array="cdac", compar
     reduced to the devices that hold its plate, so only the shift group keeps its
     enable. With two comparisons the step enables come from the top level's
     gates, so the first decision moves step 1 and the second compares the residue.
+    With moving_step and one comparison, that step alone is selected at the
+    comparison, through the same gates, so its plates follow the decision and
+    the residue can be read a cycle later. In the held array only the shift
+    group can move.
     """
     vdd = setup.corner["vdd"]
     count = len(levels)
@@ -129,6 +134,8 @@ def deck(setup, levels, title, data_file, reltol=RELTOL[0], array="cdac", compar
     minus = [(t, INPUT_CM - v / 2) for t, v in staircase(levels, frame_list)]
     high = PERIOD / 2 - EDGE
     held = array != "cdac"
+    if moving_step is not None and comparisons != 1:
+        raise ValueError("a moving step is read a cycle after the first comparison, so it takes one")
     enables = []
     if comparisons == 2:
         if held:
@@ -138,6 +145,14 @@ def deck(setup, levels, title, data_file, reltol=RELTOL[0], array="cdac", compar
         enables.append("xenables clk_logic up_a dn_a sel1 sel2 vss vss vss vss vss "
                        "en1 en2 en3 en4 en5 en6 en7 vdd vss step_enables")
         steps_used = range(1, 8)
+    elif moving_step is not None:
+        steps_used = [SHIFT_STEP] if held else range(1, 8)
+        if moving_step not in steps_used:
+            raise ValueError(f"step {moving_step} has no whole driver in {array}")
+        selects = " ".join(f"sel{k}" if k == moving_step else "vss" for k in range(1, 8))
+        enables += [f"vsel{moving_step} sel{moving_step} 0 {pwl(steps(select_changes(frame_list, 1), vdd))}",
+                    f"xenables clk_logic up_a dn_a {selects} "
+                    "en1 en2 en3 en4 en5 en6 en7 vdd vss step_enables"]
     else:
         steps_used = [SHIFT_STEP] if held else range(1, 8)
         for k in steps_used:
@@ -151,7 +166,8 @@ def deck(setup, levels, title, data_file, reltol=RELTOL[0], array="cdac", compar
         f".include {STDCELL_SPICE}",
         setup.netlist,
         *([f".include {ROOT / 'spice' / 'dac_driver_held.spice'}"] if held else []),
-        *([f".include {ROOT / 'spice' / 'step_enables.spice'}"] if comparisons == 2 else []),
+        *([f".include {ROOT / 'spice' / 'step_enables.spice'}"]
+          if comparisons == 2 or moving_step is not None else []),
         f".include {ROOT / 'spice' / (array + '.spice')}",
         "",
         "* ------------------------------------------------------------ supplies",
@@ -207,7 +223,7 @@ def deck(setup, levels, title, data_file, reltol=RELTOL[0], array="cdac", compar
         "set num_threads=1",
         f"option method=gear reltol={reltol:g}",
         "save " + " ".join(f"v({node})" for node in OBSERVED),
-        f"tran 20p {stop_time(count, comparisons):.6e} 0 {MAX_STEP:.3e}",
+        f"tran 20p {stop_time(count, comparisons) + (PERIOD if moving_step else 0):.6e} 0 {MAX_STEP:.3e}",
         "rusage time totiter traniter tranpoints tranaccept tranrejected",
         "set wr_singlescale",
         # at the default nine digits two points of a stalled time step print alike
@@ -232,7 +248,7 @@ class Run:
     frames: list
 
 
-def simulate(setup, levels_mv, name, array="cdac", comparisons=1):
+def simulate(setup, levels_mv, name, array="cdac", comparisons=1, moving_step=None):
     """One deck: sample each level, compare, and read the held decisions of the last comparison."""
     data = f"{name}.dat"
     levels = [level * 1e-3 for level in levels_mv]
@@ -241,12 +257,13 @@ def simulate(setup, levels_mv, name, array="cdac", comparisons=1):
     # The pump's isolation-well diode can stall the time step at the looser
     # tolerance, so such a run is repeated once at the tighter one.
     try:
-        figures = run(deck(setup, levels, title, data, array=array, comparisons=comparisons), name)
+        figures = run(deck(setup, levels, title, data, array=array, comparisons=comparisons,
+                           moving_step=moving_step), name)
     except SimulationError:
         if not stalled(workdir() / f"{name}.log"):
             raise
         print(f"# {name}: time step stalled, repeated at reltol={RELTOL[1]:g}", file=sys.stderr)
-        figures = run(deck(setup, levels, title, data, RELTOL[1], array, comparisons), name)
+        figures = run(deck(setup, levels, title, data, RELTOL[1], array, comparisons, moving_step), name)
     if figures.get("bench_done") != 1:
         raise SimulationError(f"{name}: deck did not finish")
     times, columns = detector.columns(read_wrdata(workdir() / data), len(OBSERVED))
