@@ -84,7 +84,7 @@ clean:
 # ------------------------------------------------------------ layout
 KLAYOUT_KIT := $(KIT)/libs.tech/klayout
 
-.PHONY: layout layout-picture
+.PHONY: layout layout-picture flow flow-picture
 
 all: layout
 
@@ -98,3 +98,12 @@ layout-picture: layout/level_detector.py
 	@mkdir -p build/layout doc
 	KLAYOUT_PATH=$(KLAYOUT_KIT) LAYOUT_OUT=build/layout/level_detector.gds \
 	    LAYOUT_PNG=doc/level_detector_layout.png klayout -zz -r layout/level_detector.py
+
+# ------------------------------------------------------------ logic flow
+# Outside CI: the stock ORFS flow of sar_control, a few CPU minutes on one core.
+flow:
+	$(PYTHON) benches/flow.py
+
+flow-picture: flow
+	KLAYOUT_PATH=$(KLAYOUT_KIT) FLOW_GDS=build/flow/results/ihp-sg13g2/sar_control/base/6_final.gds \
+	    FLOW_PNG=doc/sar_control_layout.png klayout -zz -r scripts/flow_picture.py
