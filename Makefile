@@ -72,7 +72,7 @@ kit_rules: build/layout/level_detector.gds
 
 # ------------------------------------------------------------ jobs
 convert: setup all
-	$(PYTHON) benches/convert.py --corner tt --inputs tests/cases/demo_inputs.csv --fit ""
+	$(PYTHON) benches/convert.py --corner tt --inputs tests/cases/demo_inputs.csv --fit "" --no-model
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -4,12 +4,13 @@
 # ---------------------------------------------------------------------------
 import argparse
 import csv
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sicora import cells, frames, linearity, spice  # noqa: E402
+from sicora import cells, detector, frames, linearity, model, model_params, spice  # noqa: E402
 
 ROOT = spice.ROOT
 CELLS = ["boost_pump", "bootstrap_switch", "dac_driver", "level_detector"]
@@ -66,11 +67,23 @@ def read_waves(path):
     return times, waves
 
 
+def model_codes(setup, inputs):
+    """Codes of the model with this corner's block parameters, on the same inputs."""
+    folder = spice.workdir()
+    params = model_params.measure(setup)
+    params_path = folder / "model_params.txt"
+    model_params.write(params_path, params)
+    binary = model.compile_bench(folder)
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    return [code for code, _ in model.run(binary, params_path, inputs, seed, folder, "convert_model")]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--inputs", default=str(ROOT / "tests/cases/convert_inputs.csv"))
     parser.add_argument("--fit", default=str(ROOT / "tests/cases/fit_groups.csv"))
+    parser.add_argument("--no-model", action="store_true", help="skip the model's block runs and codes")
     arguments = parser.parse_args()
 
     setup = spice.Setup.from_environment(arguments.corner, CELLS)
@@ -108,14 +121,31 @@ def main():
         line = linearity.fit_line([v for _, v in fit_rows[:half]], codes[:half],
                                   [v for _, v in fit_rows[half:]], codes[half:len(fit_rows)])
         errors = linearity.errors_lsb(test_inputs, test_codes, line)
+        for (name, vin), error in zip(test_rows, errors):
+            print(f"* error {name:<12} {vin:10.5f} {error:+.4f} LSB")
         print(f"* fit gain {line.gain * linearity.LSB_V:.4f} LSB per LSB, offset {line.offset - 256:.3f} LSB")
         print(f"max_error_lsb = {max(abs(e) for e in errors):.4f}")
         print(f"reach_v = {linearity.reach_v(line):.4f}")
     elif fit_rows:
         print("* no fit line: a fit conversion gave no code")
         return 1
+
+    if not arguments.no_model:
+        predicted = model_codes(setup, [vin for _, vin in rows])[len(fit_rows):]
+        print(f"* {'input':<12} {'circuit':>7} {'model':>5}")
+        for (name, _), circuit, code in zip(test_rows, test_codes, predicted):
+            print(f"* {name:<12} {'-' if circuit is None else circuit:>7} {code:>5}")
+        if None in test_codes:
+            print("* no model gap: a test conversion gave no code")
+            return 1
+        print(f"model_gap_lsb = {model.code_gap(predicted, test_codes)}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, detector.MeasurementError, model.MeasurementError,
+            model_params.MeasurementError) as error:
+        print(f"convert failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -779,3 +779,58 @@ stale decision's clear after its own read edge (3365 ps at slow and 3685 ps at
 fast, sim, runs g_enable_order_*), and its own rows read_hold and
 decision_outlasts_enable hold the read's hold and the decision past its
 enable.
+
+## 10 Model, logic bench and flow
+
+**First sampled frame short.** In the model's sampling deck of the held array
+at tt, the first frame sampled 1.3 mV less than the same level at the end of
+the ramp (-0.841 against +0.843 V at ±0.85 V). This biased the fitted offset by
+±0.12 mV, depending on the ramp's direction, and the cubic term to -2.7e-3 per
+V². The first frame starts from the operating point rather than from a
+previous frame, and the cause inside the switch was not traced. The first
+level is now run twice and the lead frame is dropped, which gives an offset of
+-0.026 mV and a cubic term of -1.23e-3 per V² at tt (sicora/model_params.py,
+standalone run, schematic). The threshold search was not checked for the same
+effect.
+
+**.noise at the latch's own operating point gave no usable figure.** With the
+clock high and balanced inputs, the DC solution is the balanced end state of
+the regeneration. There the input pair is in triode (drains at 1.10 V against
+a tail of 1.16 V at tt) and the gain to the regeneration nodes is 0.058.
+Referred through that gain, the noise came to 13.8 mV rms. The estimate is now
+taken for the integration phase, from a .noise run of the input device at its
+bias in the middle of that phase (0.436 mV at tt).
+
+**A stale detector netlist in a working tree.** The first model run at tt gave
+a window of 4.37 mV, against 3.57 mV in the last sign-off. The detector's
+netlist in that tree had been written from a trial schematic and was newer
+than the committed one, so make did not rebuild it. A clean build gave
+3.57 mV. CI builds from a fresh clone and cannot meet this, but a working tree
+should be rebuilt with `make clean all` before its figures are recorded.
+
+**$isunknown in Icarus 13.** Inside an automatic foreach loop,
+`if ($isunknown(x))` fired although $isunknown gave 0 for the same value. The
+model bench tests `(^x) === 1'bx` instead.
+
+**Reset test from X.** With rst_n at X and the clock running, the RTL's reset
+synchronizer takes its release branch, because `if (!rst_n)` is false for X,
+and the registers fill from unknown inputs before reset is asserted. The reset
+test therefore asserts reset before the clock starts. The netlist's behaviour
+under an X reset with the clock running was not counted.
+
+**Decision read missed setup at slow behind the port buffers.** The flow put a
+buf_8 on up and dn. The read path kept 0.07 ns before the derates, and the
+resizer could not repair it. With the slow derate it missed by 0.050 ns (up to
+read[2].below_bit). Every port already meets a kit buffer in the top level, so
+port buffering is switched off (DONT_BUFFER_PORTS). The path now keeps
+0.193 ns at slow and 0.189 ns at fast.
+
+**Decision read hold nearly gone at slow.** With the fast clear time of
+0.76 ns used at both corners, the slow hold of the read kept only 0.003 ns. The
+routed clock reaches the read flops about 1.2 ns after clk at slow, because
+each slot NAND has two buffer levels and delay buffers behind it, and the late
+derate lengthens them. The held decision clears 1.66 ns after the falling edge
+at slow (read_hold 1571.8 ps plus the flop's 0.09 ns, enable_order, run
+eo_slow, schematic). The timing step now uses that figure at slow, which
+leaves 0.90 ns. At fast the read hold keeps 0.504 ns with the routed tree,
+whose delay to the read flops is 0.32 to 0.40 ns.
