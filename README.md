@@ -63,8 +63,9 @@ and its inputs carry 10.4 and 10.7 fF of wiring. With its extracted netlist in
 the converter the front end decides erratically at the time step of the window
 deck (design notes, section 8), so the converter's rows are still judged on
 the schematic detector and no figure of the converter comes from an extracted
-layout. The real-number model, the logic
-bench and the logic flow are not built yet. "Sign-off" in the run column is
+layout. The model's figures come from the real-number model with parameters
+from schematic block runs, and the flow's from the routed logic with its
+extracted wiring. "Sign-off" in the run column is
 the `signoff run signoff/sicora.toml` of .ci/run on a clean clone of this
 landing (SIGNOFF OPEN, every miss on the pending list), and "sim" a
 `signoff sim signoff/sicora.toml BENCH --corner C` run of one bench, named by
@@ -93,6 +94,12 @@ its run folder. signoff/pending lists every open item.
 | stale decision cleared before the next enable | 3365 ps at slow, 3685 ps at fast | at least 0 ps, slow and fast | enable_order, sign-off |
 | read hold, less the flop's 0.09 ns | 670 ps | at least 0 ps, fast | enable_order, fast, sign-off |
 | held decision past its step enable | 436 ps at slow, 250 ps at fast | at least 0 ps, slow and fast | enable_order, sign-off |
+| model SNDR, 1.7 Vpp tone, 13 cycles in 128 samples | 55.09 dB at tt, 55.75 dB at slow, 53.83 dB at fast | at least 52 dB at every corner (stretch 54 dB at tt, met) | model at each corner, sign-off |
+| largest code difference, model against transistors, twelve inputs | 1 LSB at tt, slow and fast | at most 1 LSB | convert at each corner, sign-off |
+| logic bench failures, RTL and synthesized netlist | 0 of 936 cases | 0 | logic, sign-off |
+| unknown output bits after reset from X | 0 | 0 | logic, sign-off |
+| worst slack of the routed logic, 5% derate | 0.125 ns (hold at fast), setup 0.130 ns at slow | at least 0 ns at slow and fast | flow, sign-off |
+| route violations | 0 | 0 | flow, sign-off |
 | detector alone, window (extracted layout) | 3.18 mV, with no flag reversals | 2.6 to 4.6 mV, tt | signoff run signoff/level_detector.toml in .ci/run, extracted |
 
 The twelve test inputs convert as below at tt (convert, tt, sign-off). One
@@ -154,13 +161,61 @@ device voltage at ff, 1.32 V, -20 C (1.619 V against 1.65 V) and the nominal
 window at tt with the passives at wcs (4.369 mV against 4.6 mV).
 The conversion at ff, 1.0 V, 85 C and the earlier on-level input set at fast
 both gave 12 good conversions (0.51 LSB each) and met their rows but for
-model_agreement, whose model is not built.
+model_agreement, whose model was not built when they were run.
+
+### Real-number model
+
+model/sicora_model.sv models the converter in Icarus Verilog for the designers
+of the power-management loop, with sar_control's own RTL as its control (see
+the datasheet, section 8, for its equations). The model bench and the
+conversion bench each run the block simulations of sicora/model_params.py at
+their corner and write the parameters to one file in their run folder: an AC
+run of the cap_cmim array, a sampling deck of the held array for the gain,
+offset, cubic term and top-plate attenuation, the window bench's threshold
+search, and a .noise estimate of each latch's input pair over its integration
+time. ngspice has no periodic noise analysis, so the comparator noise is an
+estimate, and the bench says so in its report.
+
+The model and the transistors differ by one code on a few of the twelve
+inputs at every corner. The differences change sign from input to input and
+fall on inputs whose residue nears a threshold late in the conversion. The
+model takes both thresholds at comparison 1, while after a DAC step they move
+by up to 0.7 mV (step_window at tt: 1.15 mV to the nearer and 2.50 mV to the
+farther threshold, against 1.79 mV each at comparison 1). At tt, for example,
+the +8.6 LSB input's residue at comparison 6 lies 2.1 mV above zero in the
+model's terms, beyond its 1.79 mV threshold, and the circuit ended inside
+the window there. This is the likely cause, inferred from those figures and
+not confirmed by a run of the model with moved thresholds. No parameter was
+changed to match the twelve codes.
+
+### Logic bench and flow
+
+The logic bench (`make logic`) runs sar_control in Icarus around the model
+with nominal parameters, once as RTL and once as the synthesized netlist with
+the kit's cell models. A reference works out each code from the decisions
+held at the read edges, and the frame's signals are checked cycle by cycle.
+The cases are an end at each comparison from 1 to 8, codes 1 and 511, +100 and
++101 LSB, 30 frames at one input, out-of-range inputs, both decisions high at
+once, a reset in the middle of a frame and 400 seeded random frames. A reset
+test starts every input and register at X.
+
+benches/flow.py (`make flow`) takes the logic through the kit's stock
+OpenROAD flow with flow/config.mk and flow/sar_control.sdc, then times the
+routed block one corner at a time on its extracted wiring with a 5% derate.
+At slow the cell delays also carry 1.279, the delay ratio of a kit inverter
+chain at ss, 1.0 V, -20 C over ss, 1.08 V, 125 C (scripts/slow_derate.py, run
+slow_derate, ngspice). The block has 188 cells in 3562 um². Decisions must
+reach the read registers when they arrive 4.0 ns after the rising edge, and
+the step selects, cmp_en and trk must settle 1.0 ns before the next rising
+edge. The routed block is drawn in doc/sar_control_layout.png
+(`make flow-picture`).
 
 ## 4 Use
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-xschem, Verilator, Yosys with read_slang, Python 3 and `signoff`, the project's
-sign-off command. Two commands do all the set-up:
+xschem, Verilator, Icarus Verilog, Yosys with read_slang, KLayout,
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and `signoff`, the
+project's sign-off command. Two commands do all the set-up:
 
 ```
 make convert    # builds everything and converts a few DC inputs at typical
@@ -175,7 +230,12 @@ signoff run signoff/level_detector.toml   # detector layout: DRC, LVS, extractio
 signoff run signoff/sicora.toml           # the converter's rows at every corner
 make kit_rules                            # LU.b and wide-line spacing on the drawn detector
 make crossings                            # outside CI: shortest benches at the corner crossings
+make logic                                # logic bench and reset test in Icarus
+make flow                                 # stock OpenROAD flow of sar_control, timed at slow and fast
 ```
+
+The datasheet's tables and plots are written from a sign-off run by
+`python3 scripts/datasheet.py build/signoff/sicora --label "NAME OF THE RUN"`.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failing item stands in signoff/pending, which CI prints.
@@ -221,9 +281,11 @@ The repository is laid out as follows.
 | spice/ | DAC array and its held-driver copy (generated by scripts/gen_cdac.py), held driver, step enables, top level, its split copy for the power deck (generated by scripts/split_top.py), d_cosim wrapper of the logic |
 | layout/ | detector layout script (KLayout, kit PCells) and the kit-rule script for LU.b and wide-line spacing |
 | rtl/ | sar_control in SystemVerilog, its clock gates and its d_cosim wrapper |
+| model/ | real-number model of the converter and its bench for Icarus |
+| flow/ | OpenROAD flow settings and timing constraints of sar_control |
 | benches/ | benches named as the limits file names them, and the project's own: plain ngspice decks with their post scripts (startup, stress, power, dac_settle) and Python benches for the searches and multi-deck runs |
 | sicora/ | measurements and deck pieces in Python |
 | scripts/ | generators, the logic build and power decks, the detector offset deck and the crossings run |
 | tests/ | measurement tests; tests/cases/ holds the test inputs, tests/faults/ the planted faults |
 | signoff/ | sign-off configurations (converter and detector), locked limits and the pending list |
-| doc/ | design review, design notes, corner crossings and the layout picture |
+| doc/ | datasheet (its tables and plots generated by scripts/datasheet.py), design review, design notes, corner crossings and the layout pictures |
