@@ -53,8 +53,15 @@ def limit_text(spec):
 
 
 def source_of(row, netlist):
+    """Model, schematic or extracted, as the row's figure was made."""
+    if row == "model_agreement":
+        return "model against schematic"
     if row.startswith("model_"):
         return "model"
+    if netlist == "configured" and row.startswith("logic_"):
+        return "model (logic bench)"
+    if netlist == "configured" and row.startswith("flow_"):
+        return "extracted (routed logic)"
     if netlist not in ("schematic", "extracted"):
         raise DatasheetError(f"row {row}: netlist '{netlist}' is neither schematic nor extracted")
     return netlist
@@ -155,7 +162,7 @@ def plot_errors(errors, path, label):
         axes.axhline(bound, color="grey", lw=0.6, ls="--" if abs(bound) == 1.5 else ":")
     axes.set_xlabel("differential input (V)")
     axes.set_ylabel("error after fit (LSB)")
-    axes.set_title(f"Conversion error of the test inputs ({label})", fontsize=8)
+    axes.set_title(f"Conversion error of the test inputs\n{label}", fontsize=8)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
@@ -171,7 +178,7 @@ def plot_window(widths, path, label):
         axes.axvline(bound, color="grey", lw=0.8, ls="--")
     axes.set_xlabel("signed window width (mV)")
     axes.set_ylabel("samples")
-    axes.set_title(f"Window with mismatch, slow, 1.0 V ({label})", fontsize=8)
+    axes.set_title(f"Window with mismatch, slow, 1.0 V\n{label}", fontsize=8)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
@@ -188,7 +195,7 @@ def plot_spectrum(codes, path, label):
     axes.set_ylim(-100, 5)
     axes.set_xlabel("frequency (MHz), 10 MS/s")
     axes.set_ylabel("power (dBc)")
-    axes.set_title(f"Model spectrum of the 1.7 Vpp tone, 128 samples ({label})", fontsize=8)
+    axes.set_title(f"Model spectrum of the 1.7 Vpp tone, 128 samples\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -200,7 +207,7 @@ def plot_power(parts, total, path, label):
     figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=110)
     axes.barh([name for name, _ in shown][::-1], [value for _, value in shown][::-1])
     axes.set_xlabel("power (uW)")
-    axes.set_title(f"Power at tt, total {total:.1f} uW ({label})", fontsize=8)
+    axes.set_title(f"Power at tt, total {total:.1f} uW\n{label}", fontsize=8)
     axes.tick_params(labelsize=7)
     figure.tight_layout()
     figure.savefig(path)

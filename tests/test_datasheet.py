@@ -46,6 +46,13 @@ def test_garbled_values_fail(tmp_path):
         datasheet.read_values(tmp_path / "none.csv")
 
 
+def test_logic_and_flow_rows_name_their_source():
+    assert datasheet.source_of("logic_bench", "configured") == "model (logic bench)"
+    assert datasheet.source_of("flow_slack", "configured") == "extracted (routed logic)"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source_of("power", "configured")
+
+
 def test_unknown_netlist_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.source_of("power", "guessed")

@@ -66,8 +66,10 @@ the schematic detector and no figure of the converter comes from an extracted
 layout. The model's figures come from the real-number model with parameters
 from schematic block runs, and the flow's from the routed logic with its
 extracted wiring. "Sign-off" in the run column is
-the `signoff run signoff/sicora.toml` of .ci/run on a clean clone of this
-landing (SIGNOFF OPEN, every miss on the pending list), and "sim" a
+the `signoff run signoff/sicora.toml` of .ci/run on a clean clone of commit
+74efb87 of this landing (SIGNOFF OPEN, every miss on the pending list; the
+commits after it change only documents, the pending list's words and the
+datasheet generator), and "sim" a
 `signoff sim signoff/sicora.toml BENCH --corner C` run of one bench, named by
 its run folder. signoff/pending lists every open item.
 
@@ -243,33 +245,40 @@ every failing item stands in signoff/pending, which CI prints.
 ## 5 Bench run times
 
 Each bench's time is taken from its run folders in the sign-off of .ci/run on
-a clean clone of this landing (build/signoff/sicora/spec), from the first to
+a clean clone of this landing (build/signoff/sicora/spec and its faults
+folder), from the first to
 the last file that a run wrote. Every ngspice run uses one thread and eight
 ran at once on 8 cores, so these are CPU minutes of a loaded machine. The last
 column counts the runs of the full sign-off, faults included.
 
 | Bench | Corner | CPU minutes | Runs in the sign-off | CPU minutes in all |
 |---|---|---|---|---|
-| convert | tt | 14.2 | 3 | 43.5 |
-| window (one sample or nominal run) | slow | 0.8 | 103 | 82.8 |
-| step_window | tt | 9.4 | 3 | 27.9 |
-| capture | slow | 9.8 | 1 | 9.8 |
-| decision | slow, -20 C | 4.6 | 2 | 9.2 |
-| power | tt | 8.0 | 1 | 8.0 |
-| dac_settle | slow | 7.2 | 1 | 7.2 |
+| window (one sample or nominal run) | slow | 0.8 | 103 | 83.1 |
+| convert, the model's block runs and codes included | tt | 16.2 | 3 | 49.3 |
+| step_window | tt | 9.5 | 3 | 28.3 |
+| model (block runs and the tone) | tt | 1.7 | 6 (row and fault) | 9.1 |
+| capture | slow | 10.1 | 1 | 10.1 |
+| decision | slow, -20 C | 4.4 | 2 | 8.7 |
+| power | tt | 7.8 | 1 | 7.8 |
+| dac_settle | slow | 7.1 | 1 | 7.1 |
 | sfdr | slow, 85 C | 5.7 | 1 | 5.7 |
-| startup | tt | 1.6 | 3 | 5.0 |
-| stress | fast | 1.5 | 2 (row and fault) | 2.6 |
-| enable_order | slow | 0.5 | 2 | 0.9 |
+| startup | tt | 1.5 | 3 | 4.9 |
+| flow (ORFS on one core, then timing at slow and fast) | none | 3.0 | 1 | 3.0 |
+| stress | fast | 1.4 | 2 (row and fault) | 2.5 |
+| enable_order | slow | 0.4 | 2 | 0.9 |
 | level detector configuration (DRC, LVS, extraction, rows, fault) | tt | 0.7 | 1 | 0.7 |
+| logic (RTL and netlist in Icarus) | none | 0.01 | 2 (row and fault) | 0.02 |
 
-The sum is about 203 CPU minutes. The whole .ci/run took 31 min 20 s on 8
-cores with 200 minutes of user time. That is inside the 45 minutes aimed at
-for 8 cores, but at the aim of 200 CPU minutes rather than below it, so a
-machine of two cores would need about 100 minutes of the 120 that CI allows
+The sum is about 221 CPU minutes. The whole .ci/run took 34 min 34 s on 8
+cores with 219 minutes of user time, inside CI's 120 minutes and the 45
+minutes aimed at for 8 cores. It is above the aim of 200 CPU minutes, so a
+machine of two cores would need about 115 of the 120 minutes that CI allows
 (pending row run_time). The window samples and the three conversions are the
-largest parts. `make convert` (three inputs at tt, after five start-up
-frames) took 4 min 33 s on a fresh clone, builds included.
+largest parts. The model's block runs take about 1.5 CPU minutes a call, of
+which the threshold search is about 0.75, and the conversion bench makes the
+same call at each corner. `make convert` (three inputs at tt, after five
+start-up frames, without the model) took 4 min 33 s on a fresh clone, builds
+included.
 
 ## 6 Files
 
