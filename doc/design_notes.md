@@ -165,6 +165,17 @@ eight), an input half a code off its levels, and the error moved by
 The convert deck uses 3. All runs shared a loaded machine, so the times
 compare only roughly.
 
+**Held drivers in the step-window deck moved the window at fast.** The
+step_window bench was tried on a copy of the held array in which steps 1 and 2
+keep whole drivers and steps 3 to 7 share one held driver a side, since only
+steps 1 and 2 move before comparison 2 is read. It ran in 4.2 to 4.5 CPU
+minutes a corner against 9.5, and its figures at tt and slow lay within
+0.01 mV of the full array's. At fast the narrower window fell from 3.94 to
+3.55 mV and the farther threshold moved from 2.75 to 2.84 mV (sim runs
+sw1_*, schematic), more than a tenth of the step_window_outer margin, so the
+full array stays in that bench. The cause of the difference at fast was not
+traced.
+
 ## 4 DAC driver
 
 **Decision to plate took 1.28 ns at slow.** In the first driver the vcm switch
