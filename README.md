@@ -277,7 +277,7 @@ machine of two cores would need about 115 of the 120 minutes that CI allows
 largest parts. The model's block runs take about 1.5 CPU minutes a call, of
 which the threshold search is about 0.75, and the conversion bench makes the
 same call at each corner. `make convert` (three inputs at tt, after five
-start-up frames, without the model) took 4 min 33 s on a fresh clone, builds
+start-up frames, without the model) took 5 min 20 s on a fresh clone, builds
 included.
 
 ## 6 Files
