@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 import argparse
 import csv
-import os
 import sys
 from pathlib import Path
 
@@ -67,17 +66,6 @@ def read_waves(path):
     return times, waves
 
 
-def model_codes(setup, inputs):
-    """Codes of the model with this corner's block parameters, on the same inputs."""
-    folder = spice.workdir()
-    params = model_params.measure(setup)
-    params_path = folder / "model_params.txt"
-    model_params.write(params_path, params)
-    binary = model.compile_bench(folder)
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    return [code for code, _ in model.run(binary, params_path, inputs, seed, folder, "convert_model")]
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -131,7 +119,8 @@ def main():
         return 1
 
     if not arguments.no_model:
-        predicted = model_codes(setup, [vin for _, vin in rows])[len(fit_rows):]
+        _, words = model.run_at_corner(setup, [vin for _, vin in rows], "convert_model")
+        predicted = [code for code, _ in words[len(fit_rows):]]
         print(f"* {'input':<12} {'circuit':>7} {'model':>5}")
         for (name, _), circuit, code in zip(test_rows, test_codes, predicted):
             print(f"* {name:<12} {'-' if circuit is None else circuit:>7} {code:>5}")

@@ -2,29 +2,20 @@
 # ---------------------------------------------------------------------------
 # benches/model.py   block runs, then the real-number model on the tone
 # ---------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sicora import detector, model, model_params                # noqa: E402
-from sicora.spice import Setup, SimulationError, workdir        # noqa: E402
+from sicora.spice import Setup, SimulationError                 # noqa: E402
 
 CELLS = ["boost_pump", "bootstrap_switch", "dac_driver", "level_detector"]
 
 
 def main():
     setup = Setup.from_environment(default_corner="tt", cells=CELLS)
-    folder = workdir()
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-
-    params = model_params.measure(setup)
-    params_path = folder / "model_params.txt"
-    model_params.write(params_path, params)
-
-    binary = model.compile_bench(folder)
-    words = model.run(binary, params_path, model.tone(), seed, folder, "tone")
+    params, words = model.run_at_corner(setup, model.tone(), "tone")
     codes = [code for code, _ in words]
     sndr = model.sndr_db(codes)
 

@@ -2,11 +2,15 @@
 # sicora/model.py   Real-number model runs in Icarus and their spectrum
 # ---------------------------------------------------------------------------
 import math
+import os
 import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
+
+from sicora import model_params
+from sicora.spice import workdir
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "sicora_model.sv", ROOT / "model" / "model_bench.sv"]
@@ -62,6 +66,19 @@ def run(binary, params_path, inputs, seed, folder, name="model"):
     if len(words) != len(inputs):
         raise MeasurementError(f"{len(words)} codes for {len(inputs)} inputs")
     return words
+
+
+def run_at_corner(setup, inputs, name):
+    """Block runs at the setup's corner, their parameter file, then the model on the inputs.
+
+    Returns the parameters and the (code, comparisons) of each input.
+    """
+    folder = workdir()
+    params = model_params.measure(setup)
+    params_path = folder / "model_params.txt"
+    model_params.write(params_path, params)
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    return params, run(compile_bench(folder), params_path, inputs, seed, folder, name)
 
 
 def read_codes(path):
