@@ -3,6 +3,7 @@
 # scripts/datasheet.py   datasheet tables and plots from a sign-off run
 # ---------------------------------------------------------------------------
 import argparse
+import contextlib
 import csv
 import re
 import sys
@@ -152,66 +153,60 @@ def tone_codes(spec_dir, corner):
 
 
 # ---------------------------------------------------------------- plots
-def plot_errors(errors, path, label):
+@contextlib.contextmanager
+def plot(path, title, label):
+    """Axes of one small datasheet figure, titled with the run and saved on leaving."""
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=110)
-    for corner, points in errors.items():
-        points = sorted(points)
-        axes.plot([v for v, _ in points], [e for _, e in points], "o-", ms=4, label=corner)
-    for bound in (-1.5, -1.25, 1.25, 1.5):
-        axes.axhline(bound, color="grey", lw=0.6, ls="--" if abs(bound) == 1.5 else ":")
-    axes.set_xlabel("differential input (V)")
-    axes.set_ylabel("error after fit (LSB)")
-    axes.set_title(f"Conversion error of the test inputs\n{label}", fontsize=8)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    try:
+        yield axes
+        axes.set_title(f"{title}\n{label}", fontsize=8)
+        figure.tight_layout()
+        figure.savefig(path)
+    finally:
+        plt.close(figure)
+
+
+def plot_errors(errors, path, label):
+    with plot(path, "Conversion error of the test inputs", label) as axes:
+        for corner, points in errors.items():
+            points = sorted(points)
+            axes.plot([v for v, _ in points], [e for _, e in points], "o-", ms=4, label=corner)
+        for bound in (-1.5, -1.25, 1.25, 1.5):
+            axes.axhline(bound, color="grey", lw=0.6, ls="--" if abs(bound) == 1.5 else ":")
+        axes.set_xlabel("differential input (V)")
+        axes.set_ylabel("error after fit (LSB)")
+        axes.legend(fontsize=7)
 
 
 def plot_window(widths, path, label):
-    import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=110)
-    for temp, values in sorted(widths.items()):
-        axes.hist(values, bins=16, range=(-8, 16), alpha=0.6, label=f"{temp:g} C, {len(values)} samples")
-    for bound in (-1.75, 8.75):
-        axes.axvline(bound, color="grey", lw=0.8, ls="--")
-    axes.set_xlabel("signed window width (mV)")
-    axes.set_ylabel("samples")
-    axes.set_title(f"Window with mismatch, slow, 1.0 V\n{label}", fontsize=8)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    with plot(path, "Window with mismatch, slow, 1.0 V", label) as axes:
+        for temp, values in sorted(widths.items()):
+            axes.hist(values, bins=16, range=(-8, 16), alpha=0.6, label=f"{temp:g} C, {len(values)} samples")
+        for bound in (-1.75, 8.75):
+            axes.axvline(bound, color="grey", lw=0.8, ls="--")
+        axes.set_xlabel("signed window width (mV)")
+        axes.set_ylabel("samples")
+        axes.legend(fontsize=7)
 
 
 def plot_spectrum(codes, path, label):
-    import matplotlib.pyplot as plt
     import numpy as np
     spectrum = model.power_spectrum(codes, model.TONE_CYCLES)
     decibels = 10 * np.log10(np.maximum(spectrum, 1e-12) / spectrum[model.TONE_CYCLES])
-    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=110)
-    axes.plot(np.arange(len(decibels))[1:] * 10.0 / len(codes), decibels[1:], "-", lw=0.8)
-    axes.set_ylim(-100, 5)
-    axes.set_xlabel("frequency (MHz), 10 MS/s")
-    axes.set_ylabel("power (dBc)")
-    axes.set_title(f"Model spectrum of the 1.7 Vpp tone, 128 samples\n{label}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    with plot(path, "Model spectrum of the 1.7 Vpp tone, 128 samples", label) as axes:
+        axes.plot(np.arange(len(decibels))[1:] * 10.0 / len(codes), decibels[1:], "-", lw=0.8)
+        axes.set_ylim(-100, 5)
+        axes.set_xlabel("frequency (MHz), 10 MS/s")
+        axes.set_ylabel("power (dBc)")
 
 
 def plot_power(parts, total, path, label):
-    import matplotlib.pyplot as plt
     shown = [(name, value) for name, value in parts if value > 0]
-    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=110)
-    axes.barh([name for name, _ in shown][::-1], [value for _, value in shown][::-1])
-    axes.set_xlabel("power (uW)")
-    axes.set_title(f"Power at tt, total {total:.1f} uW\n{label}", fontsize=8)
-    axes.tick_params(labelsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    with plot(path, f"Power at tt, total {total:.1f} uW", label) as axes:
+        axes.barh([name for name, _ in shown][::-1], [value for _, value in shown][::-1])
+        axes.set_xlabel("power (uW)")
+        axes.tick_params(labelsize=7)
 
 
 # ---------------------------------------------------------------- main
