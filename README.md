@@ -67,9 +67,10 @@ layout. The model's figures come from the real-number model with parameters
 from schematic block runs, and the flow's from the routed logic with its
 extracted wiring. "Sign-off" in the run column is
 the `signoff run signoff/sicora.toml` of .ci/run on a clean clone of commit
-74efb87 of this landing (SIGNOFF OPEN, every miss on the pending list; the
-commits after it change only documents, the pending list's words and the
-datasheet generator), and "sim" a
+74efb87 of this landing (SIGNOFF OPEN, every miss on the pending list). A
+second .ci/run on a clean clone of 5b7aea9, after the model's block runs and
+codes were put behind one function and the datasheet's plots shared their
+set-up, gave the same values table and the same plots. "Sim" is a
 `signoff sim signoff/sicora.toml BENCH --corner C` run of one bench, named by
 its run folder. signoff/pending lists every open item.
 
@@ -270,7 +271,8 @@ column counts the runs of the full sign-off, faults included.
 | logic (RTL and netlist in Icarus) | none | 0.01 | 2 (row and fault) | 0.02 |
 
 The sum is about 221 CPU minutes. The whole .ci/run took 34 min 34 s on 8
-cores with 219 minutes of user time, inside CI's 120 minutes and the 45
+cores with 219 minutes of user time (33 min 43 s and 211 minutes on the
+second clean clone), inside CI's 120 minutes and the 45
 minutes aimed at for 8 cores. It is above the aim of 200 CPU minutes, so a
 machine of two cores would need about 115 of the 120 minutes that CI allows
 (pending row run_time). The window samples and the three conversions are the
