@@ -206,7 +206,9 @@ the DAC reaches 0.87 V.
 Every figure below was taken by scripts/datasheet.py from the spec/values.csv
 of the sign-off named in its first line. The corners are tt (1.2 V, 27 C),
 slow (ss, 1.0 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives
-bcs). Each figure is marked as coming from the model, the schematic or an
+bcs). The power rows are the mean of three conversions at +0.3, -0.55 and
++0.1 V differential, and power rises with the comparisons that a conversion
+uses. Each figure is marked as coming from the model, the schematic or an
 extracted layout. In this release every converter figure comes from the
 schematic, because the drawn detector is not yet simulated in the converter
 (section 11). The logic flow's figures come from the routed logic with its
@@ -233,7 +235,8 @@ samples) at tt is plotted below.
 
 .. image:: datasheet_spectrum.png
 
-The power at tt splits by block as plotted below.
+The power at tt, over the same three conversions, splits by block as plotted
+below.
 
 .. image:: datasheet_power.png
 
@@ -456,8 +459,8 @@ their attempts.
      - the sign-off takes about 221 CPU minutes, above the 200 aimed at, so a
        machine of two cores would need about 115 of CI's 120 minutes
    * - power stretch
-     - 257.3 uW at tt against the stretch goal of 250 uW (the 400 uW limit is
-       met)
+     - 257.3 uW at tt, mean of the power bench's three conversions, against
+       the stretch goal of 250 uW (the 400 uW limit is met)
 
 The model takes both thresholds at comparison 1, while after a DAC step they
 move by up to 0.7 mV, so on a few inputs its code differs from the

@@ -90,7 +90,7 @@ its run folder. signoff/pending lists every open item.
 | SFDR, 1.7 Vpp at 1.015625 MHz | 70.09 dB | at least 66 dB, slow, 85 C | sfdr, slow, 85 C, sign-off |
 | boost rail above 1.7 vdd after the first edge | 196.2 ns at tt, 268.1 ns at slow, 179.5 ns at fast | 400 ns | startup at each corner, sign-off |
 | worst LV device voltage, full-scale step | 1.613 V, drain to bulk of a vref switch (every terminal pair, bulk included) | 1.65 V, fast | stress, fast, sign-off |
-| total power at 10 MS/s | 257.3 uW | 400 uW at tt (stretch 250 uW, unmet) | power, tt, sign-off |
+| total power at 10 MS/s | 257.3 uW, mean of three conversions at +0.3, -0.55 and +0.1 V differential (power rises with the comparisons that a conversion uses) | 400 uW at tt (stretch 250 uW, unmet) | power, tt, sign-off |
 | largest DAC step error at the next edge | 0.049 LSB | 0.1 LSB, slow | dac_settle, slow, sign-off |
 | decision to bottom plate | 0.474 ns | 0.5 ns, slow | dac_settle, slow, sign-off |
 | late decisions counted but not followed by the plate | 0 | 0, slow | capture, slow, sign-off |
@@ -126,8 +126,9 @@ and an offset of -0.132 LSB, and the largest error was 0.66 LSB.
 | 160.5 | 0.55297 | 416 | 4 |
 | 247 | 0.85099 | 503 | 8 |
 
-The power splits as follows at tt (power, tt, sign-off, from a 0 V sense
-source on each block's supply in the split copy of the top level).
+The power splits as follows at tt, over the same three conversions (power,
+tt, sign-off, from a 0 V sense source on each block's supply in the split
+copy of the top level).
 
 | Block | Power (uW) |
 |---|---|
